@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELLS := $(KIT)/libs.ref/sg13g2_stdcell
+PYTHON ?= python3
+
+LEAVES := akagate_bias akagate_fgbuf akagate_diffamp akagate_rnet
+NETLISTS := $(LEAVES:%=build/spice/%.sp) build/spice/akagate_ctrl.sp
+BENCHES := wake gain gain_cm cmrr drift loop noise supply startup
+CORNER ?= tt
+
+.PHONY: all netlists test signoff $(BENCHES) clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder even with an empty HOME
+build/spice/%.sp: xschem/%.sch
+	mkdir -p $(HOME)/.xschem build/xschem build/spice
+	xschem --rcfile $(XSCHEMRC) -q -x -n -s --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	test -s build/xschem/$*.spice
+	cp build/xschem/$*.spice $@
+
+build/ctrl/akagate_ctrl.json: rtl/akagate_ctrl.sv scripts/synth_ctrl.ys
+	mkdir -p build/ctrl
+	cp $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/ctrl/typ.lib
+	yosys -q -l build/ctrl/yosys.log -s scripts/synth_ctrl.ys
+
+build/spice/akagate_ctrl.sp: build/ctrl/akagate_ctrl.json scripts/ctrl_spice.py
+	mkdir -p build/spice
+	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+$(BENCHES): netlists
+	signoff sim signoff/akagate.toml $@ --corner $(CORNER)
+
+signoff: netlists
+	signoff run signoff/akagate.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+akagate common-mode rejection at 10 Hz with the floating-gate fixture
+* balanced bridge of mismatch-free bench resistors with its own excitation
+* the common-mode source moves both ends of the bridge together, with VDD and REF quiet
+
+.include $ROOT/spice/akagate.sp
+.include $ROOT/benches/fixture.inc
+
+.param vsup = {vdd}
+.param half = {vsup/2}
+.param vcm = {half}
+
+vdd vdd 0 {vsup}
+vref refs 0 {half}
+rref refs ref 100
+
+* bridge
+vbottom bottom 0 dc {vcm-half} ac 0
+vex top bottom {vsup}
+rtp top bp 10k
+rbp bp bottom 10k
+rtn top bn 10k
+rbn bn bottom 10k
+vsigp bp inp dc 0 ac 0.5
+vsign bn inn dc 0 ac 0.5 180
+
+* a real wake first, then active levels for the small-signal runs
+ven ens 0 dc {vsup} pwl(0 0 1u 0 1.002u {vsup})
+rens ens en 500
+vrst rsts 0 dc 0 pwl(0 0 0.5u 0 0.502u {vsup} 1.5u {vsup} 1.502u 0)
+rrsts rsts rst 500
+
+xdut vdd 0 inp inn ref out en rst akagate
+
+cload out 0 2p
+rload out ref 100k
+
+.control
+set num_threads=1
+save v(out) v(ref) v(xdut.xa1.fgp) v(xdut.xa1.fgn) v(xdut.xa2.fgp) v(xdut.xa2.fgn) i(vhold1) i(vhold2) i(vhold3) i(vhold4)
+
+let gates = vector(4)
+let held = vector(4)
+let currents = vector(4)
+let differential = 0
+
+* real reset
+tran 2n 7u 0 20n
+meas tran g1 avg v(xdut.xa1.fgp) from=6.5u to=7u
+meas tran g2 avg v(xdut.xa1.fgn) from=6.5u to=7u
+meas tran g3 avg v(xdut.xa2.fgp) from=6.5u to=7u
+meas tran g4 avg v(xdut.xa2.fgn) from=6.5u to=7u
+let gates[0] = g1
+let gates[1] = g2
+let gates[2] = g3
+let gates[3] = g4
+
+* gate currents with the gates forced
+alter vhold1 dc = $&g1
+alter vhold2 dc = $&g2
+alter vhold3 dc = $&g3
+alter vhold4 dc = $&g4
+alter rfix1 = 1
+alter rfix2 = 1
+alter rfix3 = 1
+alter rfix4 = 1
+op
+let ig1 = 0 - i(vhold1)
+let ig2 = 0 - i(vhold2)
+let ig3 = 0 - i(vhold3)
+let ig4 = 0 - i(vhold4)
+let currents[0] = ig1
+let currents[1] = ig2
+let currents[2] = ig3
+let currents[3] = ig4
+alter igate1 dc = $&ig1
+alter igate2 dc = $&ig2
+alter igate3 dc = $&ig3
+alter igate4 dc = $&ig4
+alter rfix1 = 1e12
+alter rfix2 = 1e12
+alter rfix3 = 1e12
+alter rfix4 = 1e12
+
+* held gates against the real reset
+op
+let held[0] = v(xdut.xa1.fgp)
+let held[1] = v(xdut.xa1.fgn)
+let held[2] = v(xdut.xa2.fgp)
+let held[3] = v(xdut.xa2.fgn)
+let gate_err_mv = 1e3*vecmax(abs(held - gates))
+let gate_current_pa = 1e12*vecmax(abs(currents))
+echo "gate_err_mv = $&gate_err_mv"
+echo "gate_current_pa = $&gate_current_pa"
+
+ac lin 1 10 10
+let differential = abs(v(out) - v(ref))
+alter vsigp acmag = 0
+alter vsign acmag = 0
+alter vbottom acmag = 1
+ac lin 1 10 10
+let common = abs(v(out) - v(ref))
+let cmrr_db = db(differential/common)
+echo "cmrr_db = $&cmrr_db"
+.endc
+.end

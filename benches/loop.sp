@@ -1,0 +1,193 @@
+akagate loop phase margins from Tian probes at the three op-amp outputs
+* the amplifier is built here from its blocks as in the top level, with a probe
+* between each op-amp output and everything that it drives
+* A1 and A2 are probed alone, then together in phase and in antiphase
+
+.include $ROOT/benches/fixture.inc
+
+.param vsup = {vdd}
+.param half = {vsup/2}
+
+vdd vdd 0 {vsup}
+vref refs 0 {half}
+rref refs ref 100
+
+* balanced bridge
+vex ex 0 {vsup}
+rtp ex inp 10k
+rbp inp 0 10k
+rtn ex inn 10k
+rbn inn 0 10k
+
+ven ens 0 dc {vsup} pwl(0 0 1u 0 1.002u {vsup})
+rens ens en 500
+vrst rsts 0 dc 0 pwl(0 0 0.5u 0 0.502u {vsup} 1.5u {vsup} 1.502u 0)
+rrsts rsts rst 500
+
+* amplifier with probe nodes brought out
+.subckt akagate_probed vdd vss inp inn ref out en rst o1d o1 o2d o2 outd
+xctrl vdd vss en rst rdy pd hold gr pr prb ps psb akagate_ctrl
+xbias vdd vss pd hold gr vbp vfg rdy akagate_bias
+xa1 vdd vss inp o2 ref o1d vbp vfg gr pr prb ps psb psb en o1 akagate_fgbuf
+xa2 vdd vss inn o1 ref o2d vbp vfg gr pr prb ps psb psb en o2 akagate_fgbuf
+xnet vss o1 o2 p n out ref en akagate_rnet
+xa3 vdd vss p n outd vbp en akagate_diffamp
+cw_o1 o1 vss 60f
+cw_o2 o2 vss 60f
+cw_out out vss 40f
+cw_vbp vbp vdd 80f
+cw_vfg vfg vss 80f
+.ends akagate_probed
+
+xdut vdd 0 inp inn ref out en rst o1d o1 o2d o2 outd akagate_probed
+
+vprobe1 o1d o1 dc 0 ac 0
+iprobe1 0 o1d dc 0 ac 0
+vprobe2 o2d o2 dc 0 ac 0
+iprobe2 0 o2d dc 0 ac 0
+vprobe3 outd out dc 0 ac 0
+iprobe3 0 outd dc 0 ac 0
+
+cload out 0 2p
+rload out ref 100k
+
+.control
+set num_threads=1
+save v(out) v(ref) v(o1d) v(o2d) v(outd) v(xdut.xa1.fgp) v(xdut.xa1.fgn) v(xdut.xa2.fgp) v(xdut.xa2.fgn) i(vhold1) i(vhold2) i(vhold3) i(vhold4) i(vprobe1) i(vprobe2) i(vprobe3)
+let gates = vector(4)
+let held = vector(4)
+let margins = vector(7)
+let vx1 = 0
+let ix1 = 0
+
+* real reset
+tran 2n 7u 0 20n
+meas tran g1 avg v(xdut.xa1.fgp) from=6.5u to=7u
+meas tran g2 avg v(xdut.xa1.fgn) from=6.5u to=7u
+meas tran g3 avg v(xdut.xa2.fgp) from=6.5u to=7u
+meas tran g4 avg v(xdut.xa2.fgn) from=6.5u to=7u
+let gates[0] = g1
+let gates[1] = g2
+let gates[2] = g3
+let gates[3] = g4
+
+* gate currents with the gates forced, then held through 1 Tohm
+alter vhold1 dc = $&g1
+alter vhold2 dc = $&g2
+alter vhold3 dc = $&g3
+alter vhold4 dc = $&g4
+alter rfix1 = 1
+alter rfix2 = 1
+alter rfix3 = 1
+alter rfix4 = 1
+op
+let ig1 = 0 - i(vhold1)
+let ig2 = 0 - i(vhold2)
+let ig3 = 0 - i(vhold3)
+let ig4 = 0 - i(vhold4)
+alter igate1 dc = $&ig1
+alter igate2 dc = $&ig2
+alter igate3 dc = $&ig3
+alter igate4 dc = $&ig4
+alter rfix1 = 1e12
+alter rfix2 = 1e12
+alter rfix3 = 1e12
+alter rfix4 = 1e12
+op
+let held[0] = v(xdut.xa1.fgp)
+let held[1] = v(xdut.xa1.fgn)
+let held[2] = v(xdut.xa2.fgp)
+let held[3] = v(xdut.xa2.fgn)
+let gate_err_mv = 1e3*vecmax(abs(held - gates))
+echo "gate_err_mv = $&gate_err_mv"
+
+* cases: 0 A1, 1 A2, 2 A3, then A1 and A2 together read at A1 (3 in phase, 4 antiphase)
+* and at A2 (5 in phase, 6 antiphase); voltage injection first, then current injection
+foreach case 0 1 2 3 4 5 6
+  foreach run 0 1
+    alter vprobe1 acmag = 0
+    alter vprobe2 acmag = 0
+    alter vprobe3 acmag = 0
+    alter iprobe1 acmag = 0
+    alter iprobe2 acmag = 0
+    alter iprobe3 acmag = 0
+    alter vprobe2 acphase = 0
+    alter iprobe2 acphase = 0
+    if $case = 4 | $case = 6
+      alter vprobe2 acphase = 180
+      alter iprobe2 acphase = 180
+    end
+    set first = 1
+    set second = 0
+    set third = 0
+    if $case = 1
+      set first = 0
+      set second = 1
+    end
+    if $case = 2
+      set first = 0
+      set third = 1
+    end
+    if $case > 2
+      set second = 1
+    end
+    if $run = 0
+      alter vprobe1 acmag = $first
+      alter vprobe2 acmag = $second
+      alter vprobe3 acmag = $third
+    else
+      alter iprobe1 acmag = $first
+      alter iprobe2 acmag = $second
+      alter iprobe3 acmag = $third
+    end
+    ac dec 20 1k 1g
+    if $case = 1 | $case = 5 | $case = 6
+      let vx = v(o2d)
+      let ix = i(vprobe2)
+    else
+      if $case = 2
+        let vx = v(outd)
+        let ix = i(vprobe3)
+      else
+        let vx = v(o1d)
+        let ix = i(vprobe1)
+      end
+    end
+    if $run = 0
+      let vx1 = vx
+      let ix1 = ix
+    else
+      let loopgain = 0 - 1/(1 - 1/(2*(ix1*vx - vx1*ix) + vx1 + ix))
+      let magnitude = abs(loopgain)
+      let phase = 180 + 180/pi*cph(loopgain)
+      meas ac crossing when magnitude=1 fall=1
+      meas ac margin find phase at=$&crossing
+      let margins[$case] = margin
+    end
+  end
+end
+
+let a1 = vector(3)
+let a1[0] = margins[0]
+let a1[1] = margins[3]
+let a1[2] = margins[4]
+let a2 = vector(3)
+let a2[0] = margins[1]
+let a2[1] = margins[5]
+let a2[2] = margins[6]
+let pm_a1_deg = vecmin(a1)
+let pm_a2_deg = vecmin(a2)
+let pm_a3_deg = margins[2]
+let pm_a1_alone_deg = margins[0]
+let pm_a2_alone_deg = margins[1]
+let pm_common_deg = margins[3]
+let pm_differential_deg = margins[4]
+echo "pm_a1_deg = $&pm_a1_deg"
+echo "pm_a2_deg = $&pm_a2_deg"
+echo "pm_a3_deg = $&pm_a3_deg"
+echo "pm_a1_alone_deg = $&pm_a1_alone_deg"
+echo "pm_a2_alone_deg = $&pm_a2_alone_deg"
+echo "pm_common_deg = $&pm_common_deg"
+echo "pm_differential_deg = $&pm_differential_deg"
+.endc
+.end

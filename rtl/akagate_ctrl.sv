@@ -1,0 +1,88 @@
+// Each phase waits for the decoded output of the one before it, so the phases
+// are kept as separate modules: flattened, synthesis would reduce the
+// interlock to plain functions of the internal reset and lose the ordering.
+
+(* keep_hierarchy *)
+module akagate_gate_phase (
+  input  logic reset,
+  input  logic plates_ref,
+  output logic gate_reset
+);
+  assign gate_reset = reset & plates_ref;
+endmodule
+
+(* keep_hierarchy *)
+module akagate_ref_phase (
+  input  logic reset,
+  input  logic gate_reset,
+  input  logic plates_signal_n,
+  output logic plates_ref,
+  output logic plates_ref_n
+);
+  assign plates_ref_n = ~((reset | gate_reset) & plates_signal_n);
+  assign plates_ref   = ~plates_ref_n;
+endmodule
+
+(* keep_hierarchy *)
+module akagate_signal_phase (
+  input  logic reset,
+  input  logic plates_ref,
+  output logic plates_signal
+);
+  assign plates_signal = ~(reset | plates_ref);
+endmodule
+
+(* keep_hierarchy *)
+module akagate_balance_phase (
+  input  logic plates_signal,
+  output logic balance
+);
+  assign balance = ~plates_signal;
+endmodule
+
+module akagate_ctrl (
+  input  logic en,
+  input  logic rst,
+  input  logic rdy,
+  output logic pd,
+  output logic hold,
+  output logic gr,
+  output logic pr,
+  output logic prb,
+  output logic ps,
+  output logic psb
+);
+  logic reset;
+
+  // requests
+  assign pd    = ~en;
+  assign hold  = rst | ~en;
+  assign reset = hold | ~rdy;
+
+  // release order: gates, plates off REF, plates on signal, balance
+  akagate_gate_phase u_gate (
+    .reset      (reset),
+    .plates_ref (pr),
+    .gate_reset (gr)
+  );
+
+  akagate_ref_phase u_ref (
+    .reset           (reset),
+    .gate_reset      (gr),
+    .plates_signal_n (psb),
+    .plates_ref      (pr),
+    .plates_ref_n    (prb)
+  );
+
+  akagate_signal_phase u_signal (
+    .reset         (reset),
+    .plates_ref    (pr),
+    .plates_signal (ps)
+  );
+
+  // psb doubles as the balance phase
+  akagate_balance_phase u_balance (
+    .plates_signal (ps),
+    .balance       (psb)
+  );
+endmodule
