@@ -53,15 +53,15 @@ let gates[1] = g2
 let gates[2] = g3
 let gates[3] = g4
 
-* gate currents with the gates forced
+* gate currents with the gates pinned
 alter vhold1 dc = $&g1
 alter vhold2 dc = $&g2
 alter vhold3 dc = $&g3
 alter vhold4 dc = $&g4
-alter rfix1 = 1
-alter rfix2 = 1
-alter rfix3 = 1
-alter rfix4 = 1
+alter rpin1 = 1
+alter rpin2 = 1
+alter rpin3 = 1
+alter rpin4 = 1
 op
 let ig1 = 0 - i(vhold1)
 let ig2 = 0 - i(vhold2)
@@ -75,10 +75,6 @@ alter igate1 dc = $&ig1
 alter igate2 dc = $&ig2
 alter igate3 dc = $&ig3
 alter igate4 dc = $&ig4
-alter rfix1 = 1e12
-alter rfix2 = 1e12
-alter rfix3 = 1e12
-alter rfix4 = 1e12
 
 * held gates against the real reset
 op

@@ -71,15 +71,15 @@ let gates[1] = g2
 let gates[2] = g3
 let gates[3] = g4
 
-* gate currents with the gates forced, then held through 1 Tohm
+* gate currents with the gates pinned, then fed by the bench sources
 alter vhold1 dc = $&g1
 alter vhold2 dc = $&g2
 alter vhold3 dc = $&g3
 alter vhold4 dc = $&g4
-alter rfix1 = 1
-alter rfix2 = 1
-alter rfix3 = 1
-alter rfix4 = 1
+alter rpin1 = 1
+alter rpin2 = 1
+alter rpin3 = 1
+alter rpin4 = 1
 op
 let ig1 = 0 - i(vhold1)
 let ig2 = 0 - i(vhold2)
@@ -89,10 +89,6 @@ alter igate1 dc = $&ig1
 alter igate2 dc = $&ig2
 alter igate3 dc = $&ig3
 alter igate4 dc = $&ig4
-alter rfix1 = 1e12
-alter rfix2 = 1e12
-alter rfix3 = 1e12
-alter rfix4 = 1e12
 op
 let held[0] = v(xdut.xa1.fgp)
 let held[1] = v(xdut.xa1.fgn)
@@ -103,6 +99,7 @@ echo "gate_err_mv = $&gate_err_mv"
 
 * cases: 0 A1, 1 A2, 2 A3, then A1 and A2 together read at A1 (3 in phase, 4 antiphase)
 * and at A2 (5 in phase, 6 antiphase); voltage injection first, then current injection
+* in antiphase the probe that is not read carries the inverted signal
 foreach case 0 1 2 3 4 5 6
   foreach run 0 1
     alter vprobe1 acmag = 0
@@ -111,11 +108,17 @@ foreach case 0 1 2 3 4 5 6
     alter iprobe1 acmag = 0
     alter iprobe2 acmag = 0
     alter iprobe3 acmag = 0
+    alter vprobe1 acphase = 0
+    alter iprobe1 acphase = 0
     alter vprobe2 acphase = 0
     alter iprobe2 acphase = 0
-    if $case = 4 | $case = 6
+    if $case = 4
       alter vprobe2 acphase = 180
       alter iprobe2 acphase = 180
+    end
+    if $case = 6
+      alter vprobe1 acphase = 180
+      alter iprobe1 acphase = 180
     end
     set first = 1
     set second = 0

@@ -33,7 +33,7 @@ rrsts rsts rst 500
 xdut vdd 0 inp inn ref out en rst akagate
 
 * load
-* vfg_err_mv is how far vfg moved in the last 0.5 us before the gates were released
+* vfg_err_mv is how far vfg moved in the 0.5 us before the gates were released
 cload out 0 2p
 rload out ref 100k
 
@@ -65,7 +65,8 @@ while k < 2
   meas tran early avg vo from=11u to=11.5u
   meas tran late avg vo from=12.5u to=13u
   meas tran trel when v(xdut.gr)=0.5 fall=1
-  meas tran vfgrel find v(xdut.vfg) at=$&trel
+  let tjust = trel - 10n
+  meas tran vfgrel find v(xdut.vfg) at=$&tjust
   let tbefore = trel - 0.5u
   meas tran vfgbefore find v(xdut.vfg) at=$&tbefore
   let bad = abs(vo - fin) gt 1e-3*abs(fin)
