@@ -9,14 +9,19 @@ PYTHON ?= python3
 
 LEAVES := akagate_bias akagate_fgbuf akagate_diffamp akagate_rnet
 NETLISTS := $(LEAVES:%=build/spice/%.sp) build/spice/akagate_ctrl.sp
+# small-signal benches that start their operating point from the real wake
+FIXTURE_BENCHES := gain cmrr noise loop
+BENCHFILES := $(FIXTURE_BENCHES:%=build/bench/%_nodes.inc)
 BENCHES := wake gain gain_cm cmrr drift loop noise supply startup
 CORNER ?= tt
 
-.PHONY: all netlists test signoff $(BENCHES) clean
+.PHONY: all netlists benchfiles test signoff $(BENCHES) clean
 
-all: netlists
+all: netlists benchfiles
 
 netlists: $(NETLISTS)
+
+benchfiles: $(BENCHFILES)
 
 # xschem needs its user folder even with an empty HOME
 build/spice/%.sp: xschem/%.sch
@@ -34,13 +39,17 @@ build/spice/akagate_ctrl.sp: build/ctrl/akagate_ctrl.json scripts/ctrl_spice.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
-test: netlists
+build/bench/%_nodes.inc: benches/%.sp spice/akagate.sp $(NETLISTS) scripts/fixture_nodes.py
+	mkdir -p build/bench
+	$(PYTHON) scripts/fixture_nodes.py $< spice/akagate.sp $(NETLISTS) $@ build/bench/$*_restart.inc
+
+test: all
 	$(PYTHON) -m pytest -q tests
 
-$(BENCHES): netlists
+$(BENCHES): all
 	signoff sim signoff/akagate.toml $@ --corner $(CORNER)
 
-signoff: netlists
+signoff: all
 	signoff run signoff/akagate.toml
 
 clean:

@@ -4,6 +4,9 @@ akagate loop phase margins from Tian probes at the three op-amp outputs
 * A1 and A2 are probed alone, then together in phase and in antiphase
 
 .include $ROOT/benches/fixture.inc
+.include $ROOT/build/bench/loop_nodes.inc
+vsense1 sense1 o1 0
+vsense2 sense2 o2 0
 
 .param vsup = {vdd}
 .param half = {vsup/2}
@@ -19,7 +22,9 @@ rbp inp 0 10k
 rtn ex inn 10k
 rbn inn 0 10k
 
-ven ens 0 dc {vsup} pwl(0 0 1u 0 1.002u {vsup})
+* EN starts low for the real wake and is high in the small-signal runs (en_dc)
+.param en_dc = 0
+ven ens 0 dc {en_dc*vsup} pwl(0 0 1u 0 1.002u {vsup})
 rens ens en 500
 vrst rsts 0 dc 0 pwl(0 0 0.5u 0 0.502u {vsup} 1.5u {vsup} 1.502u 0)
 rrsts rsts rst 500
@@ -53,7 +58,7 @@ rload out ref 100k
 
 .control
 set num_threads=1
-save v(out) v(ref) v(o1d) v(o2d) v(outd) v(xdut.xa1.fgp) v(xdut.xa1.fgn) v(xdut.xa2.fgp) v(xdut.xa2.fgn) i(vhold1) i(vhold2) i(vhold3) i(vhold4) i(vprobe1) i(vprobe2) i(vprobe3)
+save all
 let gates = vector(4)
 let held = vector(4)
 let margins = vector(7)
@@ -61,21 +66,30 @@ let vx1 = 0
 let ix1 = 0
 
 * real reset
-tran 2n 7u 0 20n
-meas tran g1 avg v(xdut.xa1.fgp) from=6.5u to=7u
-meas tran g2 avg v(xdut.xa1.fgn) from=6.5u to=7u
-meas tran g3 avg v(xdut.xa2.fgp) from=6.5u to=7u
-meas tran g4 avg v(xdut.xa2.fgn) from=6.5u to=7u
+tran 2n 10u 0 20n
+meas tran g1 avg v(xdut.xa1.fgp) from=9.5u to=10u
+meas tran g2 avg v(xdut.xa1.fgn) from=9.5u to=10u
+meas tran g3 avg v(xdut.xa2.fgp) from=9.5u to=10u
+meas tran g4 avg v(xdut.xa2.fgn) from=9.5u to=10u
+meas tran aim1 avg v(sense1) from=9.5u to=10u
+meas tran aim2 avg v(sense2) from=9.5u to=10u
 let gates[0] = g1
 let gates[1] = g2
 let gates[2] = g3
 let gates[3] = g4
+
+* each node of the amplifier starts the small-signal operating point from its
+* value at the end of the real wake (nodesets; see benches/fixture.inc)
+alterparam en_dc = 1
+.include $ROOT/build/bench/loop_restart.inc
 
 * gate currents with the gates pinned, then fed by the bench sources
 alter vhold1 dc = $&g1
 alter vhold2 dc = $&g2
 alter vhold3 dc = $&g3
 alter vhold4 dc = $&g4
+alter vaim1 dc = $&aim1
+alter vaim2 dc = $&aim2
 alter rpin1 = 1
 alter rpin2 = 1
 alter rpin3 = 1

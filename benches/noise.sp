@@ -4,6 +4,9 @@ akagate input-referred noise from 10 Hz to 1 kHz with the floating-gate fixture
 
 .include $ROOT/spice/akagate.sp
 .include $ROOT/benches/fixture.inc
+.include $ROOT/build/bench/noise_nodes.inc
+vsense1 sense1 xdut.o1 0
+vsense2 sense2 xdut.o2 0
 
 .param vsup = {vdd}
 .param half = {vsup/2}
@@ -24,7 +27,9 @@ vsigp bp inp dc 0 ac 0.5
 vsign bn inn dc 0 ac 0.5 180
 
 * a real wake first, then active levels for the small-signal runs
-ven ens 0 dc {vsup} pwl(0 0 1u 0 1.002u {vsup})
+* EN starts low for the real wake and is high in the small-signal runs (en_dc)
+.param en_dc = 0
+ven ens 0 dc {en_dc*vsup} pwl(0 0 1u 0 1.002u {vsup})
 rens ens en 500
 vrst rsts 0 dc 0 pwl(0 0 0.5u 0 0.502u {vsup} 1.5u {vsup} 1.502u 0)
 rrsts rsts rst 500
@@ -42,7 +47,7 @@ rload out ref 100k
 
 .control
 set num_threads=1
-save v(out) v(ref) v(xdut.xa1.fgp) v(xdut.xa1.fgn) v(xdut.xa2.fgp) v(xdut.xa2.fgn) i(vhold1) i(vhold2) i(vhold3) i(vhold4) i(vrr) v(rn)
+save all
 
 let gates = vector(4)
 let held = vector(4)
@@ -51,21 +56,30 @@ let resistance = 0
 let rppd_noise_ratio = 0
 
 * real reset
-tran 2n 7u 0 20n
-meas tran g1 avg v(xdut.xa1.fgp) from=6.5u to=7u
-meas tran g2 avg v(xdut.xa1.fgn) from=6.5u to=7u
-meas tran g3 avg v(xdut.xa2.fgp) from=6.5u to=7u
-meas tran g4 avg v(xdut.xa2.fgn) from=6.5u to=7u
+tran 2n 10u 0 20n
+meas tran g1 avg v(xdut.xa1.fgp) from=9.5u to=10u
+meas tran g2 avg v(xdut.xa1.fgn) from=9.5u to=10u
+meas tran g3 avg v(xdut.xa2.fgp) from=9.5u to=10u
+meas tran g4 avg v(xdut.xa2.fgn) from=9.5u to=10u
+meas tran aim1 avg v(sense1) from=9.5u to=10u
+meas tran aim2 avg v(sense2) from=9.5u to=10u
 let gates[0] = g1
 let gates[1] = g2
 let gates[2] = g3
 let gates[3] = g4
+
+* each node of the amplifier starts the small-signal operating point from its
+* value at the end of the real wake (nodesets; see benches/fixture.inc)
+alterparam en_dc = 1
+.include $ROOT/build/bench/noise_restart.inc
 
 * gate currents with the gates pinned
 alter vhold1 dc = $&g1
 alter vhold2 dc = $&g2
 alter vhold3 dc = $&g3
 alter vhold4 dc = $&g4
+alter vaim1 dc = $&aim1
+alter vaim2 dc = $&aim2
 alter rpin1 = 1
 alter rpin2 = 1
 alter rpin3 = 1

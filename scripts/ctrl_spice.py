@@ -32,8 +32,8 @@ def main(json_path, library, out_path):
             names[bit] = re.sub(r"[^A-Za-z0-9_]", "_", name)
 
     def net(bit):
-        if bit in ("0", "1"):
-            sys.exit(f"ctrl_spice: constant {bit} in the netlist")
+        if isinstance(bit, str):
+            sys.exit(f"ctrl_spice: constant or undriven bit {bit!r} in the netlist")
         return names.get(bit, f"n{bit}")
 
     pins = subckt_pins(library)
@@ -47,6 +47,9 @@ def main(json_path, library, out_path):
         kind = cell["type"]
         if kind not in pins:
             sys.exit(f"ctrl_spice: {kind} is not a cell of {library}")
+        extra = set(cell["connections"]) - set(pins[kind])
+        if extra:
+            sys.exit(f"ctrl_spice: {kind} has no pin {sorted(extra)[0]}")
         nodes = []
         for pin in pins[kind]:
             if pin in ("VDD", "VSS"):
