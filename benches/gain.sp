@@ -3,8 +3,8 @@ akagate differential gain at 1 kHz with the floating-gate fixture
 * the differential signal is injected in series with both bridge outputs
 
 .include $ROOT/spice/akagate.sp
-.include $ROOT/benches/fixture.inc
 .include $ROOT/build/bench/gain_nodes.inc
+.include $ROOT/benches/fixture.inc
 vsense1 sense1 xdut.o1 0
 vsense2 sense2 xdut.o2 0
 
@@ -72,10 +72,6 @@ alter vhold3 dc = $&g3
 alter vhold4 dc = $&g4
 alter vaim1 dc = $&aim1
 alter vaim2 dc = $&aim2
-alter rpin1 = 1
-alter rpin2 = 1
-alter rpin3 = 1
-alter rpin4 = 1
 op
 let ig1 = 0 - i(vhold1)
 let ig2 = 0 - i(vhold2)

@@ -3,8 +3,8 @@ akagate loop phase margins from Tian probes at the three op-amp outputs
 * between each op-amp output and everything that it drives
 * A1 and A2 are probed alone, then together in phase and in antiphase
 
-.include $ROOT/benches/fixture.inc
 .include $ROOT/build/bench/loop_nodes.inc
+.include $ROOT/benches/fixture.inc
 vsense1 sense1 o1 0
 vsense2 sense2 o2 0
 
@@ -90,10 +90,6 @@ alter vhold3 dc = $&g3
 alter vhold4 dc = $&g4
 alter vaim1 dc = $&aim1
 alter vaim2 dc = $&aim2
-alter rpin1 = 1
-alter rpin2 = 1
-alter rpin3 = 1
-alter rpin4 = 1
 op
 let ig1 = 0 - i(vhold1)
 let ig2 = 0 - i(vhold2)

@@ -409,10 +409,10 @@ C {lab_pin.sym} 1380 1900 0 0 {name=l196 lab=PG}
 C {lab_pin.sym} 1420 1930 0 1 {name=l197 lab=XTM}
 C {lab_pin.sym} 1420 1900 0 1 {name=l198 lab=VDD}
 T {timer current from the reference} 1440 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1900 0 0 {name=CT model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1900 0 0 {name=CT model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1870 0 1 {name=l199 lab=XTM}
 C {lab_pin.sym} 1800 1930 0 1 {name=l200 lab=VSS}
-T {sets ready delay} 1840 1940 0 0 0.2 0.2 {}
+T {ready delay: vfg within 2 mV over the last 0.5 us at fast} 1840 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1900 0 0 {name=MCH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -75,7 +75,7 @@ devices = [
     mos('n', 'MNC5', 'VFG', 'PD', 'VSS', 'VSS', 1, 0.13, 1, 'holds vfg at vss'),
     # ready timer
     mos('p', 'MTC', 'XTM', 'PG', 'VDD', 'VDD', v['wtc'], v['ltc'], 1, 'timer current from the reference'),
-    cap('CT', 'XTM', 'VSS', v['wct'], v['wct'], 'sets ready delay'),
+    cap('CT', 'XTM', 'VSS', v['wct'], v['wct'], 'ready delay: vfg within 2 mV over the last 0.5 us at fast'),
     mos('n', 'MCH', 'XTM', 'HOLD', 'VSS', 'VSS', 1, 0.13, 1, 'clears timer'),
     mos('n', 'MCP', 'XTM', 'PD', 'VSS', 'VSS', 0.5, 0.13, 1, 'clears timer'),
     mos('p', 'MFB', 'XTM', 'XN1', 'VDD', 'VDD', 0.22, 1, 1, 'weak latch, snaps the edge'),
