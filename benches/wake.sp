@@ -9,6 +9,9 @@ akagate wake-up from EN and RST with the bridge at +15 mV and -15 mV
 .param vdiff = 0.015
 .param rplus = {10k*(half+vdiff)/(half-vdiff)}
 .param ten = 1u
+* runs outside CI: rst_wake = 0 keeps RST low at EN rising, en_low sets the EN-low pulse
+.param rst_wake = 1
+.param en_low = 100n
 
 vdd vdd 0 {vsup}
 vref refs 0 {half}
@@ -24,9 +27,9 @@ rbn inn 0 10k
 * EN and RST through 500 ohm with 2 ns edges; RST leads EN and drops 0.5 us after it
 * the first run goes on with a 100 ns RST pulse at 14 us and a 100 ns EN-low pulse at 25 us,
 * and the output must come back within 0.1 % of its final value after each
-ven ens 0 pwl(0 0 {ten} 0 {ten+2n} {vsup} 25u {vsup} 25.002u 0 25.1u 0 25.102u {vsup})
+ven ens 0 pwl(0 0 {ten} 0 {ten+2n} {vsup} 25u {vsup} 25.002u 0 {25u+en_low} 0 {25.002u+en_low} {vsup})
 rens ens en 500
-vrst rsts 0 pwl(0 0 {ten-0.5u} 0 {ten-0.5u+2n} {vsup} {ten+0.5u} {vsup} {ten+0.5u+2n} 0
+vrst rsts 0 pwl(0 0 {ten-0.5u} 0 {ten-0.5u+2n} {rst_wake*vsup} {ten+0.5u} {rst_wake*vsup} {ten+0.5u+2n} 0
 + 14u 0 14.002u {vsup} 14.1u {vsup} 14.102u 0)
 rrsts rsts rst 500
 
