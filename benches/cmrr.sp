@@ -107,5 +107,7 @@ ac lin 1 10 10
 let common = abs(v(out) - v(ref))
 let cmrr_db = db(differential/common)
 echo "cmrr_db = $&cmrr_db"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end

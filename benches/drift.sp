@@ -45,5 +45,7 @@ let gain = level/input
 let drift_mv = 1e3*(highest - lowest)/abs(gain)
 echo "drift_mv = $&drift_mv"
 echo "drift_gain = $&gain"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end

@@ -100,5 +100,7 @@ echo "gate_current_pa = $&gate_current_pa"
 ac lin 1 1k 1k
 let gain_db = db(v(out) - v(ref))
 echo "gain_db = $&gain_db"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end

@@ -202,5 +202,7 @@ echo "pm_a1_alone_deg = $&pm_a1_alone_deg"
 echo "pm_a2_alone_deg = $&pm_a2_alone_deg"
 echo "pm_common_deg = $&pm_common_deg"
 echo "pm_differential_deg = $&pm_differential_deg"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end

@@ -117,5 +117,7 @@ noise v(out,ref) vsigp dec 20 10 1k
 let vn_uv = 1e6*inoise_total
 echo "vn_uv = $&vn_uv"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end

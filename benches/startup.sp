@@ -56,5 +56,7 @@ let t_ramp_us = 1e6*starts[1]
 echo "t_start_us = $&t_start_us"
 echo "t_step_us = $&t_en_us"
 echo "t_ramp_us = $&t_ramp_us"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end

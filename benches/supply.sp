@@ -46,5 +46,7 @@ echo "iq_pd_na = $&iq_pd_na"
 echo "iref_pd_na = $&iref_pd_na"
 echo "iref_active_ua = $&iref_active_ua"
 echo "iq_pd_total_na = $&iq_pd_total_na"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end

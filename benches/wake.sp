@@ -105,5 +105,7 @@ let en_pulse_error_pct = pulses[1]
 echo "rst_pulse_error_pct = $&rst_pulse_error_pct"
 echo "en_pulse_error_pct = $&en_pulse_error_pct"
 echo "out_minus_mv = $&out_minus_mv"
+* CPU time of the run, read by CI (scripts/bench_cpu.py)
+rusage totalcputime
 .endc
 .end
