@@ -30,7 +30,7 @@ rload out ref 100k
 
 .control
 set num_threads=1
-save i(vdd) i(vref)
+save all
 tran 5n 60u 0 100n
 meas tran ivdd_active avg i(vdd) from=11u to=13u
 meas tran ivdd_pd avg i(vdd) from=50u to=60u
@@ -46,6 +46,11 @@ echo "iq_pd_na = $&iq_pd_na"
 echo "iref_pd_na = $&iref_pd_na"
 echo "iref_active_ua = $&iref_active_ua"
 echo "iq_pd_total_na = $&iq_pd_total_na"
+
+* devices across a voltage at the end of power-down
+.include $ROOT/build/bench/supply_vds.inc
+echo "pd_devices_over_100mv = $&vds_count"
+echo "pd_devices_listed = $&vds_devices"
 * CPU time of the run, read by CI (scripts/bench_cpu.py)
 rusage totalcputime
 .endc

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan added four
+cases (S1 to S4). Each finding below has its failing case, its severity, the fix that
+the design carries, and the bench, row or recorded run that covers it. Rows are those of
+``signoff/akagate.toml`` and its included limits; runs outside CI are recorded under
+``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gate tunnelling (54 pA at tt, 262 pA at fast for a 10/10 PMOS) through a 1 Tohm
+       bench resistor puts the small-signal benches tens of volts off bias.
+     - high
+     - The fixture feeds each gate a bench current equal to its gate current at the
+       post-reset voltage, measured in a first operating point with the gate pinned.
+     - gain, gain_cm, cmrr, loop and noise print ``gate_err_mv``; row
+       ``fixture_gate_error`` (at most 2 mV) on the gain bench at every corner.
+   * - R2
+     - Shot noise of the gate current integrates on the floating gates and threatens
+       the 20 uV noise row.
+     - high
+     - Cs 40 pF, Cb 20 pF, pair drawn as w=100u l=3u ng=10 (300 um2 at low abs(Vgs)).
+     - Single-gate noise run in ``doc/notes/fg_noise.md``; row ``noise`` (15.4 uV at tt).
+   * - R3
+     - A resistive first-stage tap puts a pole at the common-mode crossover that a
+       single Tian probe does not see.
+     - high
+     - Capacitive first stage (Ca 0.6 Cs own output, Cc 0.4 Cs other output), no
+       resistive tap.
+     - loop bench: A1 and A2 alone, in phase and in antiphase; rows
+       ``phase_margin_a1``, ``phase_margin_a2`` take the lower margin.
+   * - R4
+     - In power-down an NMOS of the bias sits across VDD and leaks 260 nA at fast.
+     - high
+     - Every bias branch is blocked at the top and every gate line clamped.
+     - supply bench at fast lists each device with abs(Vds) over 0.1 V in power-down;
+       rows ``supply_power_down`` and ``supply_power_down_total``.
+   * - R5
+     - A VDD-excited bridge turns supply movement into signal and adds 120 uA to the
+       supply figure.
+     - high
+     - Every bench bridge has its own excitation; supply figures come from the VDD pin.
+     - cmrr, supply and wake benches.
+   * - R6
+     - Buffers rail during reset and store the first-stage swing on the gates.
+     - medium
+     - Balance switch from each first-stage output to its mirror diode, opened last.
+     - Wake at slow with 10 mismatch samples, recorded in
+       ``doc/notes/reset_repeatability.md``.
+   * - R7
+     - Release before the bias is up when RST is short or absent.
+     - medium
+     - Internal reset is RST or not EN or not bias-ready; HOLD (RST or not EN) clears
+       the ready timer.
+     - Wakes at tt with RST low at EN rising and with a re-wake 0.5 us after EN falls,
+       recorded in ``doc/notes/wake_runs.md``; ctrl_sim is still to come (logic part).
+   * - R8
+     - vfg cannot settle within the reset time with about 260 pF of gates.
+     - medium
+     - Boosted vfg driver while reset is held; ready timer lengthened so that vfg moves
+       less than 2 mV in the last 0.5 us before release at fast.
+     - Row ``vfg_settled`` on the wake bench at every corner.
+   * - R9
+     - A fixture built on an assumed kcm puts the gates 20 mV off.
+     - medium
+     - The fixture holds each gate at the voltage that a real reset left on it in the
+       same run, with no assumed kcm.
+     - ``gate_err_mv`` of R1.
+   * - R10
+     - Gate tunnelling of devices held on in power-down eats the 200 nA budget.
+     - medium
+     - Eight logic cells, clamps where possible.
+     - supply bench at fast; REF current in power-down is printed.
+   * - R11
+     - The 0.1 % settling band is finer than the default tolerance.
+     - medium
+     - reltol 1e-4 (with trtol 1) in every run.
+     - Wake at tt with reltol halved, recorded in ``doc/notes/wake_runs.md``.
+   * - R12
+     - The drift bench alone would exceed the CI time.
+     - medium
+     - The drift run keeps a 100 ns maximum step over its 111 us; CI logs the CPU time
+       of every run and fails one over 2 minutes.
+     - ``.ci/run`` through ``scripts/bench_cpu.py``.
+   * - R13
+     - A bridge of kit resistors under mismatch caps the CMRR reading near 45 dB.
+     - high
+     - The CMRR bench uses balanced, mismatch-free bench resistors whose ends move with
+       the common-mode source.
+     - cmrr bench; row ``cmrr_10hz`` over 30 samples.
+   * - R14
+     - The wake bench has no defined final value while the output drifts.
+     - medium
+     - Final value is the mean over 10 us to 12 us after EN; the drift rate is printed.
+     - wake bench.
+   * - R15
+     - The clockless control logic gives static timing nothing to time.
+     - medium
+     - Virtual clock and max-delay bounds in the flow's constraints.
+     - Still to come with the logic part (``logic_slack_slow``, ``logic_slack_fast``,
+       pending).
+   * - R16
+     - A small plate switch at mid-supply adds about 120 kohm to the feedback path.
+     - medium
+     - Plate transmission gates of 20u/40u at L 0.13 um, below 10 kohm at REF at slow.
+     - loop bench at slow, which holds the switches.
+   * - S1
+     - The noise budget omits Cb and the mirror devices, so four 300 um2 devices reach
+       22 uV to 29 uV.
+     - high
+     - Held for the first plan's sizes. The built pair runs at abs(Vgs) 0.37 V, where
+       shot noise of the gate current is a quarter of that of a 30u/10u device, and the
+       mirrors are degenerated by 10 kohm rppd.
+     - Row ``noise`` on the whole amplifier, mirrors included: 15.4 uV at tt.
+   * - S2
+     - Power-down current entering through REF and OUT is missed by a VDD-only figure.
+     - high
+     - Series switches under the output NMOS devices and a stacked R5 return switch.
+     - Own row ``supply_power_down_total`` (VDD plus REF source, load included) at fast.
+   * - S3
+     - At 1.32 V and 0.25 V common mode the gates go below VSS and leak through their
+       reset switches.
+     - high
+     - vfg follows a replica gate-source voltage and rises with VDD (0.22 V slow, 0.45 V
+       fast), so the lowest gate stays above VSS.
+     - Own row ``drift_common_mode`` at fast with the input common mode at 0.25 V and
+       0.8 V.
+   * - S4
+     - A short RST or EN-low pulse gives a partial reset that stores signal as offset.
+     - high
+     - HOLD (RST or not EN) clears bias-ready, which returns only after the full timer.
+     - Own rows ``short_rst_pulse`` and ``short_en_pulse`` (every corner, met) and
+       ``short_rst_pulse_mismatch``, ``short_en_pulse_mismatch`` (slow, 10 samples,
+       missed and pending).
