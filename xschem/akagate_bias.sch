@@ -277,7 +277,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MI2 l=2u w=4u ng=1 m=1 model=
 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 1270 0 1 {name=l131 lab=XT}
-C {lab_pin.sym} 980 1300 0 0 {name=l132 lab=VFG}
+C {lab_pin.sym} 980 1300 0 0 {name=l132 lab=VFGD}
 C {lab_pin.sym} 1020 1330 0 1 {name=l133 lab=XD2}
 C {lab_pin.sym} 1020 1300 0 1 {name=l134 lab=XT}
 T {input pair} 1040 1340 0 0 0.2 0.2 {}
@@ -350,13 +350,13 @@ as=3p ad=3p ps=20.6u pd=20.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 1570 0 1 {name=l167 lab=XPS}
 C {lab_pin.sym} 1380 1600 0 0 {name=l168 lab=XG2}
-C {lab_pin.sym} 1420 1630 0 1 {name=l169 lab=VFG}
+C {lab_pin.sym} 1420 1630 0 1 {name=l169 lab=VFGD}
 C {lab_pin.sym} 1420 1600 0 1 {name=l170 lab=VDD}
 T {sources the charging current} 1440 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MNS l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 1570 0 1 {name=l171 lab=VFG}
+C {lab_pin.sym} 1820 1570 0 1 {name=l171 lab=VFGD}
 C {lab_pin.sym} 1780 1600 0 0 {name=l172 lab=NG}
 C {lab_pin.sym} 1820 1630 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 1820 1600 0 1 {name=l174 lab=VSS}
@@ -372,13 +372,13 @@ T {boost sink} 2240 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1600 0 0 {name=MNSBS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 1570 0 1 {name=l179 lab=VFG}
+C {lab_pin.sym} 2620 1570 0 1 {name=l179 lab=VFGD}
 C {lab_pin.sym} 2580 1600 0 0 {name=l180 lab=BOOST}
 C {lab_pin.sym} 2620 1630 0 1 {name=l181 lab=XSB}
 C {lab_pin.sym} 2620 1600 0 1 {name=l182 lab=VSS}
 T {boost switch} 2640 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 1600 0 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3000 1570 0 1 {name=l183 lab=VFG}
+C {lab_pin.sym} 3000 1570 0 1 {name=l183 lab=VFGD}
 C {lab_pin.sym} 3000 1630 0 1 {name=l184 lab=XCM}
 T {nulling resistor} 3040 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1900 0 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
@@ -401,79 +401,75 @@ C {lab_pin.sym} 980 1900 0 0 {name=l192 lab=PD}
 C {lab_pin.sym} 1020 1930 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 1020 1900 0 1 {name=l194 lab=VSS}
 T {holds vfg at vss} 1040 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1900 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/rppd.sym} 1400 1900 0 0 {name=RISO w=2u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1870 0 1 {name=l195 lab=VFGD}
+C {lab_pin.sym} 1400 1930 0 1 {name=l196 lab=VFG}
+T {isolates the 260 pF of gates, damps the loop} 1440 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1870 0 1 {name=l195 lab=VDD}
-C {lab_pin.sym} 1380 1900 0 0 {name=l196 lab=PG}
-C {lab_pin.sym} 1420 1930 0 1 {name=l197 lab=XTM}
-C {lab_pin.sym} 1420 1900 0 1 {name=l198 lab=VDD}
-T {timer current from the reference} 1440 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1900 0 0 {name=CT model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1870 0 1 {name=l199 lab=XTM}
-C {lab_pin.sym} 1800 1930 0 1 {name=l200 lab=VSS}
-T {ready delay: vfg within 2 mV over the last 0.5 us at fast} 1840 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1900 0 0 {name=MCH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1820 1870 0 1 {name=l197 lab=VDD}
+C {lab_pin.sym} 1780 1900 0 0 {name=l198 lab=PG}
+C {lab_pin.sym} 1820 1930 0 1 {name=l199 lab=XTM}
+C {lab_pin.sym} 1820 1900 0 1 {name=l200 lab=VDD}
+T {timer current from the reference} 1840 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1900 0 0 {name=CT model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1870 0 1 {name=l201 lab=XTM}
+C {lab_pin.sym} 2200 1930 0 1 {name=l202 lab=VSS}
+T {ready delay: vfg within 2 mV over the last 0.5 us at fast} 2240 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1900 0 0 {name=MCH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 1870 0 1 {name=l201 lab=XTM}
-C {lab_pin.sym} 2180 1900 0 0 {name=l202 lab=HOLD}
-C {lab_pin.sym} 2220 1930 0 1 {name=l203 lab=VSS}
-C {lab_pin.sym} 2220 1900 0 1 {name=l204 lab=VSS}
-T {clears timer} 2240 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1900 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2620 1870 0 1 {name=l203 lab=XTM}
+C {lab_pin.sym} 2580 1900 0 0 {name=l204 lab=HOLD}
+C {lab_pin.sym} 2620 1930 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 2620 1900 0 1 {name=l206 lab=VSS}
+T {clears timer} 2640 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1900 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 1870 0 1 {name=l205 lab=XTM}
-C {lab_pin.sym} 2580 1900 0 0 {name=l206 lab=PD}
-C {lab_pin.sym} 2620 1930 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} 2620 1900 0 1 {name=l208 lab=VSS}
-T {clears timer} 2640 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1900 0 0 {name=MFB l=1u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.066p ad=0.066p ps=1.04u pd=1.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3020 1870 0 1 {name=l209 lab=VDD}
-C {lab_pin.sym} 2980 1900 0 0 {name=l210 lab=XN1}
-C {lab_pin.sym} 3020 1930 0 1 {name=l211 lab=XTM}
-C {lab_pin.sym} 3020 1900 0 1 {name=l212 lab=VDD}
-T {weak latch, snaps the edge} 3040 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 1870 0 1 {name=l207 lab=XTM}
+C {lab_pin.sym} 2980 1900 0 0 {name=l208 lab=PD}
+C {lab_pin.sym} 3020 1930 0 1 {name=l209 lab=VSS}
+C {lab_pin.sym} 3020 1900 0 1 {name=l210 lab=VSS}
+T {clears timer} 3040 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 2170 0 1 {name=l213 lab=VDD}
-C {lab_pin.sym} 180 2200 0 0 {name=l214 lab=XTM}
-C {lab_pin.sym} 220 2230 0 1 {name=l215 lab=XN1}
-C {lab_pin.sym} 220 2200 0 1 {name=l216 lab=VDD}
-T {first inverter} 240 2240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 2170 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 180 2200 0 0 {name=l212 lab=XTM}
+C {lab_pin.sym} 220 2230 0 1 {name=l213 lab=XN1}
+C {lab_pin.sym} 220 2200 0 1 {name=l214 lab=VDD}
+T {first inverter, no latch: ramp is monotonic} 240 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MN4A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 2170 0 1 {name=l217 lab=XN1}
-C {lab_pin.sym} 580 2200 0 0 {name=l218 lab=XTM}
-C {lab_pin.sym} 620 2230 0 1 {name=l219 lab=XN4}
-C {lab_pin.sym} 620 2200 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 620 2170 0 1 {name=l215 lab=XN1}
+C {lab_pin.sym} 580 2200 0 0 {name=l216 lab=XTM}
+C {lab_pin.sym} 620 2230 0 1 {name=l217 lab=XN4}
+C {lab_pin.sym} 620 2200 0 1 {name=l218 lab=VSS}
 T {stacked for leakage} 640 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2200 0 0 {name=MN4B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 2170 0 1 {name=l221 lab=XN4}
-C {lab_pin.sym} 980 2200 0 0 {name=l222 lab=XTM}
-C {lab_pin.sym} 1020 2230 0 1 {name=l223 lab=VSS}
-C {lab_pin.sym} 1020 2200 0 1 {name=l224 lab=VSS}
+C {lab_pin.sym} 1020 2170 0 1 {name=l219 lab=XN4}
+C {lab_pin.sym} 980 2200 0 0 {name=l220 lab=XTM}
+C {lab_pin.sym} 1020 2230 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 1020 2200 0 1 {name=l222 lab=VSS}
 T {stacked for leakage} 1040 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2200 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 2170 0 1 {name=l225 lab=VDD}
-C {lab_pin.sym} 1380 2200 0 0 {name=l226 lab=XN1}
-C {lab_pin.sym} 1420 2230 0 1 {name=l227 lab=RDY}
-C {lab_pin.sym} 1420 2200 0 1 {name=l228 lab=VDD}
+C {lab_pin.sym} 1420 2170 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 1380 2200 0 0 {name=l224 lab=XN1}
+C {lab_pin.sym} 1420 2230 0 1 {name=l225 lab=RDY}
+C {lab_pin.sym} 1420 2200 0 1 {name=l226 lab=VDD}
 T {output inverter} 1440 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 2170 0 1 {name=l229 lab=RDY}
-C {lab_pin.sym} 1780 2200 0 0 {name=l230 lab=XN1}
-C {lab_pin.sym} 1820 2230 0 1 {name=l231 lab=VSS}
-C {lab_pin.sym} 1820 2200 0 1 {name=l232 lab=VSS}
+C {lab_pin.sym} 1820 2170 0 1 {name=l227 lab=RDY}
+C {lab_pin.sym} 1780 2200 0 0 {name=l228 lab=XN1}
+C {lab_pin.sym} 1820 2230 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 1820 2200 0 1 {name=l230 lab=VSS}
 T {output inverter} 1840 2240 0 0 0.2 0.2 {}

@@ -77,22 +77,22 @@ C {lab_pin.sym} 980 250 0 0 {name=l34 lab=PDB}
 C {lab_pin.sym} 1020 280 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1020 250 0 1 {name=l36 lab=VSS}
 T {stack for power-down leakage} 1040 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MRSTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MRSTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 220 0 1 {name=l37 lab=FGP}
 C {lab_pin.sym} 1380 250 0 0 {name=l38 lab=GR}
 C {lab_pin.sym} 1420 280 0 1 {name=l39 lab=VFG}
 C {lab_pin.sym} 1420 250 0 1 {name=l40 lab=VSS}
-T {small, sub-pA off} 1440 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MRSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+T {gate follows vfg within the reset} 1440 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MRSTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 220 0 1 {name=l41 lab=FGN}
 C {lab_pin.sym} 1780 250 0 0 {name=l42 lab=GR}
 C {lab_pin.sym} 1820 280 0 1 {name=l43 lab=VFG}
 C {lab_pin.sym} 1820 250 0 1 {name=l44 lab=VSS}
-T {small, sub-pA off} 1840 290 0 0 0.2 0.2 {}
+T {gate follows vfg within the reset} 1840 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=MNXSREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -12,7 +12,7 @@ P = dict(
     sw_w=20, sw_l=0.13, sw_ng=2,
     cc_pf=3.0, rz_l=60,
     tgn_w=20, tgn_ng=4, tgp_w=40, tgp_ng=8,
-    gr_w=0.5, bal_w=1, deg_l=38,
+    gr_w=4, bal_w=1, deg_l=38,
 )
 for arg in sys.argv[2:]:
     k, v = arg.split('=')
@@ -45,8 +45,8 @@ n('MOUT', 'OUT', 'X', 'FOOT', 'VSS', P['m2_w'], P['m2_l'], P['m2_ng'], 'balanced
 n('MFOOT', 'FOOT', 'PDB', 'VSS', 'VSS', P['sw_w'], P['sw_l'], P['sw_ng'], 'stack for power-down leakage')
 
 # gate reset
-n('MRSTP', 'FGP', 'GR', 'VFG', 'VSS', P['gr_w'], 0.13, 1, 'small, sub-pA off')
-n('MRSTN', 'FGN', 'GR', 'VFG', 'VSS', P['gr_w'], 0.13, 1, 'small, sub-pA off')
+n('MRSTP', 'FGP', 'GR', 'VFG', 'VSS', P['gr_w'], 0.13, 1, 'gate follows vfg within the reset')
+n('MRSTN', 'FGN', 'GR', 'VFG', 'VSS', P['gr_w'], 0.13, 1, 'gate follows vfg within the reset')
 
 # plate switches
 tg = [('S', 'REF', 'PR', 'PRB'), ('S', 'INS', 'PS', 'PSB'),
