@@ -13,3 +13,13 @@ A replica diode with a resistor drop carrying a mirror of the reference gave a l
 ## vfg driver
 
 The first driver was a five-transistor OTA with a PMOS pass device. Its output cannot rise above the common source of its input pair, which sits below the pass gate level at tt and fast, so the loop lost control. The OTA is now symmetrical, with a PMOS mirror to the output, so the pass gate can swing to VDD. Its tail was also moved from VBP to PG, because VBP takes up to 1 us to come down at slow, and a starved OTA let VFG overshoot by 90 mV.
+
+## Ready timer
+
+At fast, vfg still moved 5.8 mV in the last 0.5 us before release, because it overshoots after power-up and settles with a tail of about 0.25 us. The timer capacitor went from 16 x 16 um to 19 x 19 um, which delays bias-ready by about 40 % at every corner (at fast the wake bench now releases the gates 1.95 us after EN).
+
+The timer first ended in a weak PMOS latch (0.22/1) that snapped the inverter node. Its snap was where several runs stopped with a time step too small (timestep_failures.md). The timer ramp rises monotonically to VDD, so two plain inverters give a clean edge, and the latch was removed.
+
+## vfg isolation
+
+The gate reset switches of the buffers were widened from 0.5 um to 4 um (reset_repeatability.md). Their resistance had damped the vfg loop, which then rang with the 260 pF of gates at about 0.8 MHz (vfg moved 9.1 mV in the last 0.5 us before release at fast). A 1 kohm rppd (w=2u l=7.7u) now sits between the driver and the VFG port, and the driver senses its own side of it. The port follows the driver with a time constant of about 0.26 us (1 kohm and 260 pF), which is common to all four gates and stores no differential error. Each gate follows the port through its switch in about 60 ns.
