@@ -51,7 +51,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 $(BENCHES): all
-	signoff sim signoff/akagate.toml $@ --corner $(CORNER)
+	signoff sim signoff/akagate.toml $@ --corner $(CORNER) --samples 0
 
 signoff: all
 	signoff run signoff/akagate.toml

@@ -54,8 +54,9 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - Buffers rail during reset and store the first-stage swing on the gates.
      - medium
      - Balance switch from each first-stage output to its mirror diode, opened last.
-     - Wake at slow with 10 mismatch samples, recorded in
-       ``doc/notes/reset_repeatability.md``.
+     - Wake at slow over 10 mismatch samples (rows ``short_rst_pulse_mismatch`` and
+       ``short_en_pulse_mismatch``), with gain, t_wake and offset recorded in
+       ``doc/notes/wake_runs.md``.
    * - R7
      - Release before the bias is up when RST is short or absent.
      - medium
@@ -66,8 +67,9 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
    * - R8
      - vfg cannot settle within the reset time with about 260 pF of gates.
      - medium
-     - Boosted vfg driver while reset is held; ready timer lengthened so that vfg moves
-       less than 2 mV in the last 0.5 us before release at fast.
+     - Boosted vfg driver while reset is held, with a 1 kohm isolation resistor that
+       damps its loop; ready timer lengthened so that vfg moves less than 2 mV in the last
+       0.5 us before release at fast.
      - Row ``vfg_settled`` on the wake bench at every corner.
    * - R9
      - A fixture built on an assumed kcm puts the gates 20 mV off.
@@ -138,6 +140,8 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - A short RST or EN-low pulse gives a partial reset that stores signal as offset.
      - high
      - HOLD (RST or not EN) clears bias-ready, which returns only after the full timer.
-     - Own rows ``short_rst_pulse`` and ``short_en_pulse`` (every corner, met) and
-       ``short_rst_pulse_mismatch``, ``short_en_pulse_mismatch`` (slow, 10 samples,
-       missed and pending).
+       Under mismatch the first cut still stored a different offset at each reset, because
+       each gate settled to vfg through a slow, mismatched 0.5 um switch; the gate switches
+       are now 4 um (``doc/notes/reset_repeatability.md``).
+     - Own rows ``short_rst_pulse`` and ``short_en_pulse`` (every corner) and
+       ``short_rst_pulse_mismatch``, ``short_en_pulse_mismatch`` (slow, 10 samples).
