@@ -1,31 +1,17 @@
 * floating-gate fixture
-* Each gate is tied through a noiseless 1 Tohm resistor to a held voltage and fed a
-* bench current equal to its own gate current, so the resistor carries nothing. The
-* held voltage is the one that a real reset left on that gate earlier in the same run.
-* ngspice finds no operating point with the gates on 1 Tohm alone (gmin and source
-* stepping fail), so a 1e12 H bench inductor in parallel pins the DC level; above 1 Hz
-* it is far more open than the resistor, and it is silent in .noise. In the real wake
-* it carries its initial current, that of a gate held at VSS in power-down (a few fA),
-* unchanged: 1 V across it moves the current by 1e-17 A in 10 us. Its series resistor
-* is 1 ohm throughout; with 1e15 ohm the node between the two was all but floating and
-* a mismatch sample of the cmrr bench stopped with a time step too small at release.
-* At DC each buffer is open loop (its feedback is capacitive), so a gate pinned a few
-* microvolts off its real value rails the buffer, and at the slow corner the operating
-* point is then not found. The pin of each minus gate therefore sits on a bench servo
-* that moves it by the buffer's output error (sense node against the output that the
-* real reset left, aim); the bench defines sense1 and sense2 at the A1 and A2 outputs.
-* The servo acts through the inductor alone, so it is open in the small-signal runs,
-* and gate_err_mv prints how far it moved the gate. Its gain is fx_on: 0 in the real
-* wake (at the fast corner the servo upsets the first time step), 1 after the restart.
-* At the slow corner gmin and source stepping still fail (the bias-ready timer and the
-* phase logic fold the stepping path), so every node of the amplifier is also given a
-* nodeset at its value at the end of the real wake; scripts/fixture_nodes.py types out
-* the two files that do this for each bench (build/bench/BENCH_nodes.inc in the netlist,
-* build/bench/BENCH_restart.inc in the control part, after the real wake).
+* Each gate is held through a noiseless 1 Tohm resistor at the voltage that the real
+* wake of the same run left on it, and fed a bench current equal to its gate current,
+* so the resistor carries nothing. A 1e12 H inductor pins the DC level for the operating
+* point and is open above 1 Hz. The minus-gate pins sit on a servo that moves them by the
+* buffer's output error (sense1 and sense2, set by the bench), because at DC each buffer
+* is open loop and microvolts of pin error rail it. gate_err_mv prints how far the held
+* gates are from the real reset. The bench includes fixture_read.inc after the wake, its
+* generated restart file (every node's nodeset at its end-of-wake value, see
+* doc/notes/fixture_operating_point.md), then fixture_hold.inc.
 
-* the resistor is 1e15 ohm in the real wake, where the fixture should be absent (with
-* 1e12 ohm to 0 V a mismatch sample of the cmrr bench stopped with a time step too
-* small at release), and 1e12 ohm after the restart (fx_on = 1)
+* resistor and servo are off in the real wake (fx_on = 0): 1e12 ohm to 0 V there stopped
+* a cmrr mismatch sample with a time step too small, and the servo upset the first step
+* at fast
 .param rfix = {1e15 - fx_on*(1e15 - 1e12)}
 vhold1 hold1 0 0
 vhold2 hold2 0 0

@@ -61,51 +61,16 @@ set num_threads=1
 save all
 let gates = vector(4)
 let held = vector(4)
+let currents = vector(4)
 let margins = vector(7)
 let vx1 = 0
 let ix1 = 0
 
 * real reset
 tran 2n 10u 0 20n
-meas tran g1 avg v(xdut.xa1.fgp) from=9.5u to=10u
-meas tran g2 avg v(xdut.xa1.fgn) from=9.5u to=10u
-meas tran g3 avg v(xdut.xa2.fgp) from=9.5u to=10u
-meas tran g4 avg v(xdut.xa2.fgn) from=9.5u to=10u
-meas tran aim1 avg v(sense1) from=9.5u to=10u
-meas tran aim2 avg v(sense2) from=9.5u to=10u
-let gates[0] = g1
-let gates[1] = g2
-let gates[2] = g3
-let gates[3] = g4
-
-* each node of the amplifier starts the small-signal operating point from its
-* value at the end of the real wake (nodesets; see benches/fixture.inc)
-alterparam en_dc = 1
+.include $ROOT/benches/fixture_read.inc
 .include $ROOT/build/bench/loop_restart.inc
-
-* gate currents with the gates pinned, then fed by the bench sources
-alter vhold1 dc = $&g1
-alter vhold2 dc = $&g2
-alter vhold3 dc = $&g3
-alter vhold4 dc = $&g4
-alter vaim1 dc = $&aim1
-alter vaim2 dc = $&aim2
-op
-let ig1 = 0 - i(vhold1)
-let ig2 = 0 - i(vhold2)
-let ig3 = 0 - i(vhold3)
-let ig4 = 0 - i(vhold4)
-alter igate1 dc = $&ig1
-alter igate2 dc = $&ig2
-alter igate3 dc = $&ig3
-alter igate4 dc = $&ig4
-op
-let held[0] = v(xdut.xa1.fgp)
-let held[1] = v(xdut.xa1.fgn)
-let held[2] = v(xdut.xa2.fgp)
-let held[3] = v(xdut.xa2.fgn)
-let gate_err_mv = 1e3*vecmax(abs(held - gates))
-echo "gate_err_mv = $&gate_err_mv"
+.include $ROOT/benches/fixture_hold.inc
 
 * cases: 0 A1, 1 A2, 2 A3, then A1 and A2 together read at A1 (3 in phase, 4 antiphase)
 * and at A2 (5 in phase, 6 antiphase); voltage injection first, then current injection

@@ -2,6 +2,8 @@ akagate bias start-up after an EN step and after a VDD ramp
 * the bias current is read from a bench mirror device on the VBP line
 * run 1: EN steps at 1 us with VDD up; run 2: VDD ramps from 0 at 1 us to full at 2 us with EN tied high
 * both times are counted from 1 us, so the ramp itself is inside the second figure
+* with VDD at 0 V the operating point of run 2 can fall back on ngspice's transient
+* method (seen at slow); it then gives the all-zero state that the ramp starts from
 
 .include $ROOT/spice/akagate.sp
 

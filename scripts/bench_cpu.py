@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Print the CPU time of every ngspice run under a signoff run folder, a line per bench.
 
-Each bench deck ends with 'rusage totalcputime', so its run.log holds the line
+Each bench deck ends with 'rusage totalcputime', so the run.log beside its run.sp holds the line
 'Total elapsed time (seconds) = N', ngspice's own time of that run on its one thread.
 A transient run over 120 s fails (the CI budget of 2 CPU minutes a run), and so does a
 run.log without the line, unless the run stopped with an ngspice error, which the
@@ -20,9 +20,10 @@ ABORTED = re.compile(r"simulation\(s\) aborted|Error|error:", re.M)
 
 def main(folder):
     root = pathlib.Path(folder)
-    logs = sorted(root.rglob("run.log"))
+    # an ngspice run folder holds its deck beside its log; signoff's own logs have none
+    logs = sorted(log for log in root.rglob("run.log") if (log.parent / "run.sp").exists())
     if not logs:
-        sys.exit(f"bench_cpu: no run.log under {root}")
+        sys.exit(f"bench_cpu: no ngspice run under {root}")
     benches = {}
     failed = False
     for log in logs:

@@ -55,6 +55,11 @@ def test_bench_cpu_lists_timed_runs():
     assert "spec/wake" in result.stdout and "11.2" in result.stdout
 
 
+def test_bench_cpu_passes_over_a_log_without_a_deck():
+    result = run("bench_cpu.py", CASES / "cpu" / "good")
+    assert "faults" not in result.stdout
+
+
 def test_bench_cpu_fails_a_run_over_two_minutes():
     result = run("bench_cpu.py", CASES / "cpu" / "slow")
     assert result.returncode != 0

@@ -1,0 +1,1 @@
+* deck of a test case

@@ -11,6 +11,7 @@ Two things made the point hard to find. At DC each buffer is open loop, because 
 - Each minus-gate pin sits on a bench servo that moves it by its buffer's output error against the output left by the real reset. It acts through the inductor alone and is off (gain 0) during the real wake.
 - Every node of the amplifier (the top-level nets and the inner nets of each block, 112 to 115 nodes) gets a .nodeset at its value at the end of the real wake. scripts/fixture_nodes.py types out the parameters and nodesets (build/bench/BENCH_nodes.inc) and the control lines that read the last time point, set the parameters and reset the circuit (build/bench/BENCH_restart.inc). With these the operating point converges in the first Newton solve at every corner.
 - EN is low in the first operating point of the real wake and high in the small-signal runs (en_dc), because ngspice uses a source's DC value for the first point of a transient too.
+- The pin resistor in series with each inductor is 1 ohm throughout. With 1e15 ohm the node between them was all but floating. During the wake the inductor keeps its initial current, that of a gate held at VSS in power-down (a few fA), because 1 V across 1e12 H changes it by 1e-17 A in 10 us.
 - The fixture resistors are 1e15 ohm during the real wake and 1e12 ohm after the restart. With 1e12 ohm to 0 V the real wake of one cmrr mismatch sample stopped with a time step too small at release.
 
 The fixture's gate error against the real reset is below 1 uV at tt, slow and fast (gain bench, `signoff sim signoff/akagate.toml gain --corner CORNER`).
