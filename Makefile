@@ -11,7 +11,7 @@ LEAVES := akagate_bias akagate_fgbuf akagate_diffamp akagate_rnet
 NETLISTS := $(LEAVES:%=build/spice/%.sp) build/spice/akagate_ctrl.sp
 # small-signal benches that start their operating point from the real wake
 FIXTURE_BENCHES := gain cmrr noise loop
-BENCHFILES := $(FIXTURE_BENCHES:%=build/bench/%_nodes.inc) build/bench/supply_vds.inc
+BENCHFILES := $(FIXTURE_BENCHES:%=build/bench/%_nodes.inc) $(FIXTURE_BENCHES:%=build/bench/%_restart.inc) build/bench/supply_vds.inc
 BENCHES := wake gain gain_cm cmrr drift loop noise supply startup
 CORNER ?= tt
 
@@ -39,9 +39,9 @@ build/spice/akagate_ctrl.sp: build/ctrl/akagate_ctrl.json scripts/ctrl_spice.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
-build/bench/%_nodes.inc: benches/%.sp spice/akagate.sp $(NETLISTS) scripts/fixture_nodes.py
+build/bench/%_nodes.inc build/bench/%_restart.inc: benches/%.sp spice/akagate.sp $(NETLISTS) scripts/fixture_nodes.py
 	mkdir -p build/bench
-	$(PYTHON) scripts/fixture_nodes.py $< spice/akagate.sp $(NETLISTS) $@ build/bench/$*_restart.inc
+	$(PYTHON) scripts/fixture_nodes.py $< spice/akagate.sp $(NETLISTS) build/bench/$*_nodes.inc build/bench/$*_restart.inc
 
 build/bench/supply_vds.inc: benches/supply.sp spice/akagate.sp $(NETLISTS) scripts/mos_vds.py scripts/fixture_nodes.py
 	mkdir -p build/bench
