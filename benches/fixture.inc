@@ -7,7 +7,8 @@
 * is open loop and microvolts of pin error rail it. gate_err_mv prints how far the held
 * gates are from the real reset. The bench includes fixture_read.inc after the wake, its
 * generated restart file (every node's nodeset at its end-of-wake value, see
-* doc/notes/fixture_operating_point.md), then fixture_hold.inc.
+* doc/notes/fixture_operating_point.md), then fixture_hold.inc. It declares gates, held
+* and currents as vector(4) before its first analysis, so that they outlive its plots.
 
 * resistor and servo are off in the real wake (fx_on = 0): 1e12 ohm to 0 V there stopped
 * a cmrr mismatch sample with a time step too small, and the servo upset the first step

@@ -34,7 +34,7 @@ def logical_lines(path):
 
 
 def element_nodes(tokens):
-    """Nodes of one element line, or None for a line that holds no nodes."""
+    """Nodes of one element line, and the subcircuit name of an instance (None otherwise)."""
     kind = tokens[0][0].lower()
     if kind == "x":
         words = [t for t in tokens[1:] if not PARAM.match(t)]

@@ -1,4 +1,4 @@
-"""Tests of the two bench helpers: scripts/fixture_nodes.py and scripts/bench_cpu.py.
+"""Tests of the bench helpers scripts/fixture_nodes.py, scripts/mos_vds.py and scripts/bench_cpu.py.
 
 Inputs are written here, in tests/cases/fixture (a two-level netlist and its expected
 nodeset list) and tests/cases/cpu (run logs of each kind that bench_cpu.py meets).
@@ -47,6 +47,26 @@ def test_fixture_nodes_of_the_benches_were_generated():
         text = (ROOT / "build" / "bench" / f"{bench}_nodes.inc").read_text()
         assert ".nodeset v(xdut.xbias.pg)" in text
         assert ".nodeset v(xdut.xa1.fgp)" in text
+
+
+def test_mos_vds_known_answer(tmp_path):
+    case = CASES / "fixture"
+    out = tmp_path / "vds.inc"
+    result = run("mos_vds.py", case / "bench.sp", case / "top.sp", case / "leaf.sp", out)
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    # xa: drain Y is the top's net mid, source of the PMOS is the bench's vdd
+    assert "let vds_now = abs(v(xdut.mid)[vds_last] - v(vdd)[vds_last])" in lines
+    # xb: NMOS from the bench's out to its own inner net ns; the rppd is not a MOS
+    assert "let vds_now = abs(v(out)[vds_last] - v(xdut.xb.ns)[vds_last])" in lines
+    assert lines[-1] == "let vds_devices = 4"
+    assert sum(line.startswith("if vds_now > 0.1") for line in lines) == 4
+
+
+def test_mos_vds_without_mos_fails(tmp_path):
+    case = CASES / "fixture"
+    result = run("mos_vds.py", case / "bench.sp", case / "top.sp", tmp_path / "vds.inc")
+    assert result.returncode != 0
 
 
 def test_bench_cpu_lists_timed_runs():
