@@ -4,240 +4,302 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/schematics/akagate_fgbuf.py} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MTAIL l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+T {akagate_fgbuf} 160 -1900 0 0 0.5 0.5 {}
+C {iopin.sym} 200 -1800 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 200 -1760 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 600 -1580 0 0 {name=p3 lab=INS}
+C {ipin.sym} 600 460 0 0 {name=p4 lab=OTHER}
+C {ipin.sym} 200 -1720 0 0 {name=p5 lab=REF}
+C {opin.sym} 2460 -330 0 0 {name=p6 lab=OUT}
+C {ipin.sym} 200 -1680 0 0 {name=p7 lab=VBP}
+C {ipin.sym} 200 -1640 0 0 {name=p8 lab=VFG}
+C {ipin.sym} 200 -1600 0 0 {name=p9 lab=GR}
+C {ipin.sym} 200 -1560 0 0 {name=p10 lab=PR}
+C {ipin.sym} 200 -1520 0 0 {name=p11 lab=PRB}
+C {ipin.sym} 200 -1480 0 0 {name=p12 lab=PS}
+C {ipin.sym} 200 -1440 0 0 {name=p13 lab=PSB}
+C {ipin.sym} 200 -1400 0 0 {name=p14 lab=BAL}
+C {ipin.sym} 200 -1360 0 0 {name=p15 lab=PDB}
+C {ipin.sym} 600 -380 0 0 {name=p16 lab=FB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -460 0 0 {name=MTAIL l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 220 30 0 1 {name=l3 lab=CS}
-C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDD}
-T {tail 10 uA, ten units} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MINP l=3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -300 0 1 {name=MINP l=3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 as=30p ad=30p ps=200.6u pd=200.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=CS}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=FGP}
-C {lab_pin.sym} 620 30 0 1 {name=l7 lab=X}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=CS}
-T {low vgs cuts gate current} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MINN l=3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -300 0 0 {name=MINN l=3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 as=30p ad=30p ps=200.6u pd=200.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=CS}
-C {lab_pin.sym} 980 0 0 0 {name=l10 lab=FGN}
-C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=DIODE}
-C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=CS}
-T {300 um2 for flicker} 1040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MLOADP l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 0 {name=MLOADP l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 -30 0 1 {name=l13 lab=X}
-C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=DIODE}
-C {lab_pin.sym} 1420 30 0 1 {name=l15 lab=SRCP}
-C {lab_pin.sym} 1420 0 0 1 {name=l16 lab=VSS}
-T {long l for flicker} 1440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MLOADN l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 1 {name=MLOADN l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=DIODE}
-C {lab_pin.sym} 1780 0 0 0 {name=l18 lab=DIODE}
-C {lab_pin.sym} 1820 30 0 1 {name=l19 lab=SRCN}
-C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=VSS}
-T {wide for headroom} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MBAL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 1 0 {name=MBAL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 -30 0 1 {name=l21 lab=X}
-C {lab_pin.sym} 2180 0 0 0 {name=l22 lab=BAL}
-C {lab_pin.sym} 2220 30 0 1 {name=l23 lab=DIODE}
-C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=VSS}
-T {balance during reset} 2240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MSRC l=1u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -460 0 0 {name=MSRC l=1u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 as=18p ad=18p ps=120.6u pd=120.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 220 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 180 250 0 0 {name=l26 lab=VBP}
-C {lab_pin.sym} 220 280 0 1 {name=l27 lab=OUT}
-C {lab_pin.sym} 220 250 0 1 {name=l28 lab=VDD}
-T {source 30 uA} 240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MOUT l=2u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -60 0 0 {name=MOUT l=2u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=10.8p ad=10.8p ps=72.6u pd=72.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 220 0 1 {name=l29 lab=OUT}
-C {lab_pin.sym} 580 250 0 0 {name=l30 lab=X}
-C {lab_pin.sym} 620 280 0 1 {name=l31 lab=FOOT}
-C {lab_pin.sym} 620 250 0 1 {name=l32 lab=VSS}
-T {balanced with load in reset} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MFOOT l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MFOOT l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 220 0 1 {name=l33 lab=FOOT}
-C {lab_pin.sym} 980 250 0 0 {name=l34 lab=PDB}
-C {lab_pin.sym} 1020 280 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1020 250 0 1 {name=l36 lab=VSS}
-T {stack for power-down leakage} 1040 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MRSTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -960 1 0 {name=MRSTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 220 0 1 {name=l37 lab=FGP}
-C {lab_pin.sym} 1380 250 0 0 {name=l38 lab=GR}
-C {lab_pin.sym} 1420 280 0 1 {name=l39 lab=VFG}
-C {lab_pin.sym} 1420 250 0 1 {name=l40 lab=VSS}
-T {gate follows vfg within the reset} 1440 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MRSTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 1 0 {name=MRSTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 220 0 1 {name=l41 lab=FGN}
-C {lab_pin.sym} 1780 250 0 0 {name=l42 lab=GR}
-C {lab_pin.sym} 1820 280 0 1 {name=l43 lab=VFG}
-C {lab_pin.sym} 1820 250 0 1 {name=l44 lab=VSS}
-T {gate follows vfg within the reset} 1840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=MNXSREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1300 1 0 {name=MNXSREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 220 0 1 {name=l45 lab=XS}
-C {lab_pin.sym} 2180 250 0 0 {name=l46 lab=PR}
-C {lab_pin.sym} 2220 280 0 1 {name=l47 lab=REF}
-C {lab_pin.sym} 2220 250 0 1 {name=l48 lab=VSS}
-T {about 3k at ref, slow} 2240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPXSREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1060 3 0 {name=MPXSREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=12p ad=12p ps=80.6u pd=80.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 470 0 1 {name=l49 lab=REF}
-C {lab_pin.sym} 180 500 0 0 {name=l50 lab=PRB}
-C {lab_pin.sym} 220 530 0 1 {name=l51 lab=XS}
-C {lab_pin.sym} 220 500 0 1 {name=l52 lab=VDD}
-T {twice nmos width} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MNXSSIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1700 1 0 {name=MNXSSIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 470 0 1 {name=l53 lab=XS}
-C {lab_pin.sym} 580 500 0 0 {name=l54 lab=PS}
-C {lab_pin.sym} 620 530 0 1 {name=l55 lab=INS}
-C {lab_pin.sym} 620 500 0 1 {name=l56 lab=VSS}
-T {about 3k at ref, slow} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MPXSSIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1460 3 0 {name=MPXSSIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=12p ad=12p ps=80.6u pd=80.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 470 0 1 {name=l57 lab=INS}
-C {lab_pin.sym} 980 500 0 0 {name=l58 lab=PSB}
-C {lab_pin.sym} 1020 530 0 1 {name=l59 lab=XS}
-C {lab_pin.sym} 1020 500 0 1 {name=l60 lab=VDD}
-T {twice nmos width} 1040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MNXAREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 1 0 {name=MNXAREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 470 0 1 {name=l61 lab=XA}
-C {lab_pin.sym} 1380 500 0 0 {name=l62 lab=PR}
-C {lab_pin.sym} 1420 530 0 1 {name=l63 lab=REF}
-C {lab_pin.sym} 1420 500 0 1 {name=l64 lab=VSS}
-T {about 3k at ref, slow} 1440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPXAREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 140 3 0 {name=MPXAREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=12p ad=12p ps=80.6u pd=80.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 470 0 1 {name=l65 lab=REF}
-C {lab_pin.sym} 1780 500 0 0 {name=l66 lab=PRB}
-C {lab_pin.sym} 1820 530 0 1 {name=l67 lab=XA}
-C {lab_pin.sym} 1820 500 0 1 {name=l68 lab=VDD}
-T {twice nmos width} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MNXASIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 1 0 {name=MNXASIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 470 0 1 {name=l69 lab=XA}
-C {lab_pin.sym} 2180 500 0 0 {name=l70 lab=PS}
-C {lab_pin.sym} 2220 530 0 1 {name=l71 lab=FB}
-C {lab_pin.sym} 2220 500 0 1 {name=l72 lab=VSS}
-T {about 3k at ref, slow} 2240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MPXASIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 3 0 {name=MPXASIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=12p ad=12p ps=80.6u pd=80.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 720 0 1 {name=l73 lab=FB}
-C {lab_pin.sym} 180 750 0 0 {name=l74 lab=PSB}
-C {lab_pin.sym} 220 780 0 1 {name=l75 lab=XA}
-C {lab_pin.sym} 220 750 0 1 {name=l76 lab=VDD}
-T {twice nmos width} 240 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNXCREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 1 0 {name=MNXCREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 720 0 1 {name=l77 lab=XC}
-C {lab_pin.sym} 580 750 0 0 {name=l78 lab=PR}
-C {lab_pin.sym} 620 780 0 1 {name=l79 lab=REF}
-C {lab_pin.sym} 620 750 0 1 {name=l80 lab=VSS}
-T {about 3k at ref, slow} 640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=MPXCREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 980 3 0 {name=MPXCREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=12p ad=12p ps=80.6u pd=80.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 720 0 1 {name=l81 lab=REF}
-C {lab_pin.sym} 980 750 0 0 {name=l82 lab=PRB}
-C {lab_pin.sym} 1020 780 0 1 {name=l83 lab=XC}
-C {lab_pin.sym} 1020 750 0 1 {name=l84 lab=VDD}
-T {twice nmos width} 1040 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 750 0 0 {name=MNXCSIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 340 1 0 {name=MNXCSIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=6p ad=6p ps=40.6u pd=40.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 720 0 1 {name=l85 lab=XC}
-C {lab_pin.sym} 1380 750 0 0 {name=l86 lab=PS}
-C {lab_pin.sym} 1420 780 0 1 {name=l87 lab=OTHER}
-C {lab_pin.sym} 1420 750 0 1 {name=l88 lab=VSS}
-T {about 3k at ref, slow} 1440 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 750 0 0 {name=MPXCSIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 580 3 0 {name=MPXCSIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=12p ad=12p ps=80.6u pd=80.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 720 0 1 {name=l89 lab=OTHER}
-C {lab_pin.sym} 1780 750 0 0 {name=l90 lab=PSB}
-C {lab_pin.sym} 1820 780 0 1 {name=l91 lab=XC}
-C {lab_pin.sym} 1820 750 0 1 {name=l92 lab=VDD}
-T {twice nmos width} 1840 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1100 0 0 {name=CS model=cap_cmim w=163.2u l=163.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1070 0 1 {name=l93 lab=FGP}
-C {lab_pin.sym} 200 1130 0 1 {name=l94 lab=XS}
-T {cs 40p for noise} 220 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=CBP model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1070 0 1 {name=l95 lab=FGP}
-C {lab_pin.sym} 500 1130 0 1 {name=l96 lab=REF}
-T {cb half of cs} 520 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1100 0 0 {name=CA model=cap_cmim w=126.4u l=126.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1070 0 1 {name=l97 lab=FGN}
-C {lab_pin.sym} 800 1130 0 1 {name=l98 lab=XA}
-T {ca 0.6 cs} 820 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1100 0 0 {name=CC model=cap_cmim w=103.2u l=103.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1070 0 1 {name=l99 lab=FGN}
-C {lab_pin.sym} 1100 1130 0 1 {name=l100 lab=XC}
-T {cc 0.4 cs} 1120 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CBN model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1070 0 1 {name=l101 lab=FGN}
-C {lab_pin.sym} 1400 1130 0 1 {name=l102 lab=REF}
-T {cb half of cs} 1420 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CM model=cap_cmim w=44.67u l=44.67u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1070 0 1 {name=l103 lab=MIL}
-C {lab_pin.sym} 1700 1130 0 1 {name=l104 lab=X}
-T {miller 3p} 1720 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1100 0 0 {name=RZ w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1070 0 1 {name=l105 lab=OUT}
-C {lab_pin.sym} 2000 1130 0 1 {name=l106 lab=MIL}
-T {zero near output pole} 2020 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 1100 0 0 {name=RDEGP w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 1070 0 1 {name=l107 lab=SRCP}
-C {lab_pin.sym} 2300 1130 0 1 {name=l108 lab=VSS}
-T {10k raises load ro} 2320 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 1100 0 0 {name=RDEGN w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2600 1070 0 1 {name=l109 lab=SRCN}
-C {lab_pin.sym} 2600 1130 0 1 {name=l110 lab=VSS}
-T {10k raises load ro} 2620 1140 0 0 0.2 0.2 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 0 80 0 0 {name=p3 lab=INS}
-C {ipin.sym} 0 120 0 0 {name=p4 lab=OTHER}
-C {ipin.sym} 0 160 0 0 {name=p5 lab=REF}
-C {opin.sym} 0 200 0 0 {name=p6 lab=OUT}
-C {ipin.sym} 0 240 0 0 {name=p7 lab=VBP}
-C {ipin.sym} 0 280 0 0 {name=p8 lab=VFG}
-C {ipin.sym} 0 320 0 0 {name=p9 lab=GR}
-C {ipin.sym} 0 360 0 0 {name=p10 lab=PR}
-C {ipin.sym} 0 400 0 0 {name=p11 lab=PRB}
-C {ipin.sym} 0 440 0 0 {name=p12 lab=PS}
-C {ipin.sym} 0 480 0 0 {name=p13 lab=PSB}
-C {ipin.sym} 0 520 0 0 {name=p14 lab=BAL}
-C {ipin.sym} 0 560 0 0 {name=p15 lab=PDB}
-C {ipin.sym} 0 600 0 0 {name=p16 lab=FB}
+C {sg13g2_pr/cap_cmim.sym} 1300 -1380 1 0 {name=CS model=cap_cmim w=163.2u l=163.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -1220 1 0 {name=CBP model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -180 1 0 {name=CA model=cap_cmim w=126.4u l=126.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 660 1 0 {name=CC model=cap_cmim w=103.2u l=103.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 1 0 {name=CBN model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -250 1 0 {name=CM model=cap_cmim w=44.67u l=44.67u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2140 -250 1 0 {name=RZ w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 40 0 0 {name=RDEGP w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1580 40 0 0 {name=RDEGN w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tail 10 uA, ten units} 1740 -500 0 0 0.2 0.2 {}
+T {low vgs cuts gate current} 1900 -330 0 0 0.2 0.2 {}
+T {300 um2 for flicker} 1420 -270 0 0 0.2 0.2 {}
+T {long l for flicker} 1880 -50 0 0 0.2 0.2 {}
+T {wide for headroom} 1400 -90 0 0 0.2 0.2 {}
+T {balance during reset} 1890 -230 0 0 0.2 0.2 {}
+T {source 30 uA} 2300 -500 0 0 0.2 0.2 {}
+T {balanced with load in reset} 2300 -80 0 0 0.2 0.2 {}
+T {stack for power-down leakage} 2300 70 0 0 0.2 0.2 {}
+T {gate follows vfg within the reset} 1100 -900 0 0 0.2 0.2 {}
+T {gate follows vfg within the reset} 1100 360 0 0 0.2 0.2 {}
+T {about 3k at ref, slow} 850 -1750 0 0 0.2 0.2 {}
+T {twice nmos width} 850 -1440 0 0 0.2 0.2 {}
+T {about 3k at ref, slow} 850 -1350 0 0 0.2 0.2 {}
+T {twice nmos width} 850 -1040 0 0 0.2 0.2 {}
+T {about 3k at ref, slow} 850 -550 0 0 0.2 0.2 {}
+T {twice nmos width} 850 -240 0 0 0.2 0.2 {}
+T {about 3k at ref, slow} 850 -150 0 0 0.2 0.2 {}
+T {twice nmos width} 850 160 0 0 0.2 0.2 {}
+T {about 3k at ref, slow} 850 290 0 0 0.2 0.2 {}
+T {twice nmos width} 850 600 0 0 0.2 0.2 {}
+T {about 3k at ref, slow} 850 690 0 0 0.2 0.2 {}
+T {twice nmos width} 850 1000 0 0 0.2 0.2 {}
+T {cs 40p for noise} 1250 -1440 0 0 0.2 0.2 {}
+T {cb half of cs} 1250 -1280 0 0 0.2 0.2 {}
+T {ca 0.6 cs} 1250 -240 0 0 0.2 0.2 {}
+T {cb half of cs} 1250 40 0 0 0.2 0.2 {}
+T {cc 0.4 cs} 1250 600 0 0 0.2 0.2 {}
+T {miller 3p} 1970 -300 0 0 0.2 0.2 {}
+T {zero near output pole} 2090 -300 0 0 0.2 0.2 {}
+T {10k raises load ro} 1400 30 0 0 0.2 0.2 {}
+T {10k raises load ro} 1880 30 0 0 0.2 0.2 {}
+N 1480 -640 2360 -640 {}
+C {lab_pin.sym} 1480 -640 0 0 {name=l1 lab=VDD}
+N 1480 200 2360 200 {}
+C {lab_pin.sym} 1480 200 0 0 {name=l2 lab=VSS}
+N 1700 -490 1700 -640 {}
+N 1700 -460 1720 -460 {}
+N 1720 -460 1720 -640 {}
+N 1660 -460 1640 -460 {}
+C {lab_pin.sym} 1640 -460 0 0 {name=l3 lab=VBP}
+N 1700 -430 1700 -330 {}
+N 1580 -330 1820 -330 {}
+C {lab_wire.sym} 1660 -330 0 0 {name=l4 lab=CS}
+N 1580 -300 1600 -300 {}
+N 1600 -300 1600 -330 {}
+N 1820 -300 1800 -300 {}
+N 1800 -300 1800 -330 {}
+N 1580 -270 1580 -90 {}
+N 1820 -270 1820 -90 {}
+N 1580 -60 1540 -60 {}
+N 1540 -60 1540 200 {}
+N 1820 -60 1860 -60 {}
+N 1860 -60 1860 200 {}
+N 1580 -30 1580 10 {}
+C {lab_wire.sym} 1580 -10 0 0 {name=l5 lab=SRCN}
+N 1820 -30 1820 10 {}
+C {lab_wire.sym} 1820 -10 0 0 {name=l6 lab=SRCP}
+N 1580 70 1580 200 {}
+N 1820 70 1820 200 {}
+N 1620 -60 1780 -60 {}
+N 1700 -60 1700 -110 {}
+N 1700 -110 1580 -110 {}
+C {lab_wire.sym} 1650 -110 0 0 {name=l7 lab=DIODE}
+N 1670 -200 1580 -200 {}
+N 1730 -200 1820 -200 {}
+N 1700 -240 1700 -260 {}
+C {lab_pin.sym} 1700 -260 1 0 {name=l8 lab=BAL}
+N 1700 -200 1700 -170 {}
+C {lab_pin.sym} 1700 -170 3 0 {name=l9 lab=VSS}
+N 1820 -160 2160 -160 {}
+C {lab_wire.sym} 1900 -160 0 0 {name=l10 lab=X}
+N 2160 -160 2160 -60 {}
+N 2160 -60 2220 -60 {}
+N 1940 -160 1940 -250 {}
+N 1940 -250 1970 -250 {}
+N 2030 -250 2110 -250 {}
+C {lab_wire.sym} 2080 -250 0 0 {name=l11 lab=MIL}
+N 2170 -250 2260 -250 {}
+N 2260 -490 2260 -640 {}
+N 2260 -460 2280 -460 {}
+N 2280 -460 2280 -640 {}
+N 2220 -460 2200 -460 {}
+C {lab_pin.sym} 2200 -460 0 0 {name=l12 lab=VBP}
+N 2260 -430 2260 -90 {}
+N 2260 -330 2460 -330 {}
+N 2260 -30 2260 30 {}
+C {lab_wire.sym} 2260 0 0 0 {name=l13 lab=FOOT}
+N 2260 -60 2280 -60 {}
+N 2280 -60 2280 60 {}
+N 2260 90 2260 200 {}
+N 2260 60 2280 60 {}
+N 2280 60 2280 200 {}
+N 2220 60 2200 60 {}
+C {lab_pin.sym} 2200 60 0 0 {name=l14 lab=PDB}
+N 1330 -1380 1400 -1380 {}
+N 1400 -1380 1400 -380 {}
+N 1400 -380 1880 -380 {}
+N 1880 -380 1880 -300 {}
+N 1880 -300 1860 -300 {}
+C {lab_wire.sym} 1500 -380 0 0 {name=l15 lab=FGP}
+N 1330 -1220 1400 -1220 {}
+N 1270 -1220 1240 -1220 {}
+C {lab_pin.sym} 1240 -1220 0 0 {name=l16 lab=REF}
+N 1330 -940 1400 -940 {}
+N 1270 -940 1240 -940 {}
+C {lab_pin.sym} 1240 -940 0 0 {name=l17 lab=VFG}
+N 1300 -980 1300 -1000 {}
+C {lab_pin.sym} 1300 -1000 1 0 {name=l18 lab=GR}
+N 1300 -940 1300 -920 {}
+C {lab_pin.sym} 1300 -920 3 0 {name=l19 lab=VSS}
+N 1440 -300 1440 660 {}
+N 1440 -300 1540 -300 {}
+C {lab_wire.sym} 1480 -300 0 0 {name=l20 lab=FGN}
+N 1330 -180 1440 -180 {}
+N 1330 100 1440 100 {}
+N 1270 100 1240 100 {}
+C {lab_pin.sym} 1240 100 0 0 {name=l21 lab=REF}
+N 1330 320 1440 320 {}
+N 1270 320 1240 320 {}
+C {lab_pin.sym} 1240 320 0 0 {name=l22 lab=VFG}
+N 1300 280 1300 260 {}
+C {lab_pin.sym} 1300 260 1 0 {name=l23 lab=GR}
+N 1300 320 1300 340 {}
+C {lab_pin.sym} 1300 340 3 0 {name=l24 lab=VSS}
+N 1330 660 1440 660 {}
+N 600 -1580 770 -1580 {}
+N 770 -1680 770 -1480 {}
+N 830 -1680 830 -1480 {}
+N 800 -1680 800 -1640 {}
+C {lab_pin.sym} 800 -1640 3 0 {name=l25 lab=VSS}
+N 800 -1480 800 -1520 {}
+C {lab_pin.sym} 800 -1520 1 0 {name=l26 lab=VDD}
+N 800 -1720 800 -1740 {}
+C {lab_pin.sym} 800 -1740 1 0 {name=l27 lab=PS}
+N 800 -1440 800 -1420 {}
+C {lab_pin.sym} 800 -1420 3 0 {name=l28 lab=PSB}
+N 770 -1280 770 -1080 {}
+N 770 -1180 740 -1180 {}
+C {lab_pin.sym} 740 -1180 0 0 {name=l29 lab=REF}
+N 830 -1280 830 -1080 {}
+N 800 -1280 800 -1240 {}
+C {lab_pin.sym} 800 -1240 3 0 {name=l30 lab=VSS}
+N 800 -1080 800 -1120 {}
+C {lab_pin.sym} 800 -1120 1 0 {name=l31 lab=VDD}
+N 800 -1320 800 -1340 {}
+C {lab_pin.sym} 800 -1340 1 0 {name=l32 lab=PR}
+N 800 -1040 800 -1020 {}
+C {lab_pin.sym} 800 -1020 3 0 {name=l33 lab=PRB}
+N 830 -1480 830 -1280 {}
+N 830 -1380 1270 -1380 {}
+C {lab_wire.sym} 1000 -1380 0 0 {name=l34 lab=XS}
+N 600 -380 770 -380 {}
+N 770 -480 770 -280 {}
+N 830 -480 830 -280 {}
+N 800 -480 800 -440 {}
+C {lab_pin.sym} 800 -440 3 0 {name=l35 lab=VSS}
+N 800 -280 800 -320 {}
+C {lab_pin.sym} 800 -320 1 0 {name=l36 lab=VDD}
+N 800 -520 800 -540 {}
+C {lab_pin.sym} 800 -540 1 0 {name=l37 lab=PS}
+N 800 -240 800 -220 {}
+C {lab_pin.sym} 800 -220 3 0 {name=l38 lab=PSB}
+N 770 -80 770 120 {}
+N 770 20 740 20 {}
+C {lab_pin.sym} 740 20 0 0 {name=l39 lab=REF}
+N 830 -80 830 120 {}
+N 800 -80 800 -40 {}
+C {lab_pin.sym} 800 -40 3 0 {name=l40 lab=VSS}
+N 800 120 800 80 {}
+C {lab_pin.sym} 800 80 1 0 {name=l41 lab=VDD}
+N 800 -120 800 -140 {}
+C {lab_pin.sym} 800 -140 1 0 {name=l42 lab=PR}
+N 800 160 800 180 {}
+C {lab_pin.sym} 800 180 3 0 {name=l43 lab=PRB}
+N 830 -280 830 -80 {}
+N 830 -180 1270 -180 {}
+C {lab_wire.sym} 1000 -180 0 0 {name=l44 lab=XA}
+N 600 460 770 460 {}
+N 770 360 770 560 {}
+N 830 360 830 560 {}
+N 800 360 800 400 {}
+C {lab_pin.sym} 800 400 3 0 {name=l45 lab=VSS}
+N 800 560 800 520 {}
+C {lab_pin.sym} 800 520 1 0 {name=l46 lab=VDD}
+N 800 320 800 300 {}
+C {lab_pin.sym} 800 300 1 0 {name=l47 lab=PS}
+N 800 600 800 620 {}
+C {lab_pin.sym} 800 620 3 0 {name=l48 lab=PSB}
+N 770 760 770 960 {}
+N 770 860 740 860 {}
+C {lab_pin.sym} 740 860 0 0 {name=l49 lab=REF}
+N 830 760 830 960 {}
+N 800 760 800 800 {}
+C {lab_pin.sym} 800 800 3 0 {name=l50 lab=VSS}
+N 800 960 800 920 {}
+C {lab_pin.sym} 800 920 1 0 {name=l51 lab=VDD}
+N 800 720 800 700 {}
+C {lab_pin.sym} 800 700 1 0 {name=l52 lab=PR}
+N 800 1000 800 1020 {}
+C {lab_pin.sym} 800 1020 3 0 {name=l53 lab=PRB}
+N 830 560 830 760 {}
+N 830 660 1270 660 {}
+C {lab_wire.sym} 1000 660 0 0 {name=l54 lab=XC}
