@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/schematics/akagate_diffamp.py} 0 -700 0 0 0.3 0.3 {}
+T {typed out by scripts/schematics/akagate_rnet.py} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=O1}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=O2}

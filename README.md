@@ -79,7 +79,7 @@ make signoff  # every row, corner and planted fault
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells akagate_bias, akagate_fgbuf, akagate_diffamp, akagate_rnet, typed out by scripts/schematics/*.py |
+| xschem/ | leaf cells akagate_bias, akagate_fgbuf and akagate_diffamp, drawn by hand, and the resistor network akagate_rnet, typed out by scripts/schematics/akagate_rnet.py |
 | rtl/akagate_ctrl.sv | control logic, synthesised by scripts/synth_ctrl.ys; scripts/ctrl_spice.py types out its transistor-level netlist |
 | spice/akagate.sp | top level, hand-written, with wire-load estimates |
 | benches/ | ngspice decks, one per bench name |
