@@ -14,173 +14,173 @@ C {opin.sym} 2440 -340 0 0 {name=p6 lab=VBP}
 C {opin.sym} 4520 -180 0 0 {name=p7 lab=VFG}
 C {opin.sym} 5460 -150 0 0 {name=p8 lab=RDY}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPDI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNDI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MPBI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNBI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 1 {name=MP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -400 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -260 0 0 {name=MP2S l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 1 {name=MN1 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.9p ad=0.9p ps=6.6u pd=6.6u
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -60 0 0 {name=MN2 l=1u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=7.2p ad=7.2p ps=48.6u pd=48.6u
+as=5.46p ad=4.56p ps=33.64u pd=27.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 1180 40 0 0 {name=R1 w=0.5u l=272u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -400 0 0 {name=MPU1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 100 0 0 {name=MNC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -400 0 1 {name=MSE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -260 0 1 {name=MS l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.045p ad=0.045p ps=0.9u pd=0.9u
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -400 0 0 {name=MP3 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.4p ad=2.4p ps=16.6u pd=16.6u
+as=2.12p ad=1.52p ps=14.12u pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -160 0 0 {name=MNW1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.045p ad=0.045p ps=0.9u pd=0.9u
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -80 0 0 {name=MNW2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.045p ad=0.045p ps=0.9u pd=0.9u
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 0 0 0 {name=MNW3 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.045p ad=0.045p ps=0.9u pd=0.9u
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 80 0 0 {name=MNW4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.045p ad=0.045p ps=0.9u pd=0.9u
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -60 0 1 {name=MNC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -400 0 0 {name=MPV l=1u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.8p ad=1.8p ps=12.6u pd=12.6u
+as=1.44p ad=1.44p ps=9.44u pd=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -260 0 0 {name=MPVS l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 100 0 0 {name=MNV l=1u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.7p ad=2.7p ps=18.6u pd=18.6u
+as=2.16p ad=2.16p ps=13.44u pd=13.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -400 0 0 {name=MPUV l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -400 0 0 {name=MRS l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -200 0 0 {name=MREP l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3p ad=3p ps=20.6u pd=20.6u
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 2600 -300 0 0 {name=RA w=0.5u l=1033u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2600 -140 0 0 {name=RB w=0.5u l=568u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 100 0 0 {name=MNR l=1u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.52p ad=2.52p ps=17.4u pd=17.4u
+as=2.856p ad=2.856p ps=17.48u pd=17.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 100 0 1 {name=MNC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -400 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -400 0 0 {name=MTB l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=4.8p ad=4.8p ps=32.6u pd=32.6u
+as=3.64p ad=3.04p ps=23.64u pd=19.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -280 0 0 {name=MTBS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -150 0 0 {name=MI1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.2p ad=1.2p ps=8.6u pd=8.6u
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -150 0 1 {name=MI2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.2p ad=1.2p ps=8.6u pd=8.6u
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3320 100 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 100 0 1 {name=MI5 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3480 100 0 1 {name=MI4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3720 100 0 0 {name=MI6 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -400 0 1 {name=MI9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -150 0 1 {name=MI7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -150 0 0 {name=MI8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -400 0 0 {name=MPS l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3p ad=3p ps=20.6u pd=20.6u
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -260 0 0 {name=MPASS l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3p ad=3p ps=20.6u pd=20.6u
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 100 0 0 {name=MNS l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.9p ad=0.9p ps=6.6u pd=6.6u
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4280 100 0 0 {name=MNSB l=1u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
-as=27p ad=27p ps=180.6u pd=180.6u
+as=18.6p ad=18.6p ps=103.7u pd=103.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4280 -60 0 0 {name=MNSBS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 3950 20 1 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3850 20 1 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3880 100 0 0 {name=MNC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4420 -100 0 0 {name=MNC5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 4180 -180 3 0 {name=RISO w=2u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -400 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 4720 130 0 0 {name=CT model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4840 100 0 0 {name=MCH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 100 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5160 -400 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5160 -60 0 0 {name=MN4A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5160 100 0 0 {name=MN4B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.15p ad=0.15p ps=1.6u pd=1.6u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5340 -400 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5340 100 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {pd inverter} 330 -362 0 0 0.2 0.2 {}
 T {pd inverter} 330 138 0 0 0.2 0.2 {}

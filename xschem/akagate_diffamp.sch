@@ -13,43 +13,43 @@ C {opin.sym} 1500 -360 0 0 {name=p5 lab=OUT}
 C {ipin.sym} 100 -620 0 0 {name=p6 lab=VBP}
 C {ipin.sym} 100 -580 0 0 {name=p7 lab=PDB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -460 0 0 {name=MTAIL l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=4.4p ad=3.8p ps=28.4u pd=23.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -300 0 0 {name=MINP l=4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=24p ad=24p ps=160.6u pd=160.6u
+as=18.2p ad=15.2p ps=103.6u pd=83.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -300 0 1 {name=MINN l=4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=24p ad=24p ps=160.6u pd=160.6u
+as=18.2p ad=15.2p ps=103.6u pd=83.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -60 0 1 {name=MLOAD l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -60 0 0 {name=MDIODE l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -460 0 1 {name=MPDIODE l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.2p ad=1.2p ps=8.6u pd=8.6u
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -460 0 0 {name=MPOUT l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.2p ad=1.2p ps=8.6u pd=8.6u
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -260 0 0 {name=MGAIN l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.4p ad=2.4p ps=16.6u pd=16.6u
+as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=MGAINOFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MSTAGE2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.4p ad=2.4p ps=16.6u pd=16.6u
+as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -460 0 0 {name=MSOURCE l=1u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
-as=18p ad=18p ps=120.6u pd=120.6u
+as=12p ad=11.4p ps=76u pd=71.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -260 0 0 {name=MSINK l=2u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
-as=14.4p ad=14.4p ps=96.6u pd=96.6u
+as=10.32p ad=9.12p ps=61.16u pd=52.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -60 0 0 {name=MOFF l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3p ad=3p ps=20.6u pd=20.6u
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 330 -180 3 0 {name=COUTER model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1170 -360 1 0 {name=CINNER model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

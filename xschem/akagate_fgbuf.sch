@@ -22,73 +22,73 @@ C {ipin.sym} 200 -1400 0 0 {name=p14 lab=BAL}
 C {ipin.sym} 200 -1360 0 0 {name=p15 lab=PDB}
 C {ipin.sym} 600 -380 0 0 {name=p16 lab=FB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -460 0 0 {name=MTAIL l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=4.4p ad=3.8p ps=28.4u pd=23.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -300 0 1 {name=MINP l=3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-as=30p ad=30p ps=200.6u pd=200.6u
+as=22p ad=19p ps=124.4u pd=103.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -300 0 0 {name=MINN l=3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-as=30p ad=30p ps=200.6u pd=200.6u
+as=22p ad=19p ps=124.4u pd=103.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 0 {name=MLOADP l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=9.6p ad=9.6p ps=64.6u pd=64.6u
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 1 {name=MLOADN l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=9.6p ad=9.6p ps=64.6u pd=64.6u
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 1 0 {name=MBAL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -460 0 0 {name=MSRC l=1u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
-as=18p ad=18p ps=120.6u pd=120.6u
+as=12p ad=11.4p ps=76u pd=71.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -60 0 0 {name=MOUT l=2u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=10.8p ad=10.8p ps=72.6u pd=72.6u
+as=9.54p ad=6.84p ps=56.12u pd=37.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MFOOT l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -960 1 0 {name=MRSTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.2p ad=1.2p ps=8.6u pd=8.6u
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 1 0 {name=MRSTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.2p ad=1.2p ps=8.6u pd=8.6u
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1300 1 0 {name=MNXSREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1060 3 0 {name=MPXSREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=12p ad=12p ps=80.6u pd=80.6u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1700 1 0 {name=MNXSSIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1460 3 0 {name=MPXSSIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=12p ad=12p ps=80.6u pd=80.6u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 1 0 {name=MNXAREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 140 3 0 {name=MPXAREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=12p ad=12p ps=80.6u pd=80.6u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 1 0 {name=MNXASIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 3 0 {name=MPXASIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=12p ad=12p ps=80.6u pd=80.6u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 1 0 {name=MNXCREF l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 980 3 0 {name=MPXCREF l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=12p ad=12p ps=80.6u pd=80.6u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 340 1 0 {name=MNXCSIG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=6p ad=6p ps=40.6u pd=40.6u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 580 3 0 {name=MPXCSIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=12p ad=12p ps=80.6u pd=80.6u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 1300 -1380 1 0 {name=CS model=cap_cmim w=163.2u l=163.2u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 -1220 1 0 {name=CBP model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}

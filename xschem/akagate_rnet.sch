@@ -122,7 +122,7 @@ C {sg13g2_pr/rppd.sym} 750 -100 0 0 {name=RNRET2 w=1e-6 l=154.5e-6 model=rppd bo
 C {lab_pin.sym} 750 -130 0 1 {name=l67 lab=nret1}
 C {lab_pin.sym} 750 -70 0 1 {name=l68 lab=RET}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MRET l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.5p ad=1.5p ps=10.6u pd=10.6u
+as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 -230 0 1 {name=l69 lab=RET}
 C {lab_pin.sym} 880 -200 0 0 {name=l70 lab=PDB}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 920 -170 0 1 {name=l71 lab=STACK}
 C {lab_pin.sym} 920 -200 0 1 {name=l72 lab=VSS}
 T {short L leaks least} 940 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=MRETLOW l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.5p ad=1.5p ps=10.6u pd=10.6u
+as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 -80 0 1 {name=l73 lab=STACK}
 C {lab_pin.sym} 880 -50 0 0 {name=l74 lab=PDB}

@@ -5,6 +5,7 @@ import sys
 UNIT_W = 1
 UNIT_L = 154.5
 RETURN_W = 5
+OUTER_STRIP = 0.34
 
 OUTDIR = sys.argv[1] if len(sys.argv) > 1 else "xschem"
 
@@ -43,8 +44,8 @@ def chain(prefix, start, end, count, x, note):
 
 
 def nmos(name, x, y, nets, note):
-    area = num(0.3 * RETURN_W) + "p"
-    perimeter = num(2 * (RETURN_W + 0.3)) + "u"
+    area = num(OUTER_STRIP * RETURN_W) + "p"
+    perimeter = num(2 * (RETURN_W + OUTER_STRIP)) + "u"
     lines.append(
         f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l=0.13u w={num(RETURN_W)}u ng=1 m=1 "
         f"model=sg13_lv_nmos spiceprefix=X\nas={area} ad={area} ps={perimeter} pd={perimeter}\n"
