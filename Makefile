@@ -15,7 +15,7 @@ BENCHFILES := $(FIXTURE_BENCHES:%=build/bench/%_nodes.inc) $(FIXTURE_BENCHES:%=b
 BENCHES := wake gain gain_cm cmrr drift loop noise supply startup
 CORNER ?= tt
 
-.PHONY: all netlists benchfiles test signoff $(BENCHES) clean
+.PHONY: all netlists benchfiles test signoff layout-rules $(BENCHES) clean
 
 all: netlists benchfiles
 
@@ -55,6 +55,10 @@ $(BENCHES): all
 
 signoff: all
 	signoff run signoff/akagate.toml
+
+# LU.b and wide-line spacing margins of the drawn buffer; the kit's DRC stays the judge
+layout-rules: build/gds/akagate_fgbuf.gds
+	$(PYTHON) scripts/layout_rules.py --top akagate_fgbuf $<
 
 clean:
 	rm -rf build
