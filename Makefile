@@ -15,7 +15,7 @@ BENCHFILES := $(FIXTURE_BENCHES:%=build/bench/%_nodes.inc) $(FIXTURE_BENCHES:%=b
 BENCHES := wake gain gain_cm cmrr drift loop noise supply startup
 CORNER ?= tt
 
-.PHONY: all netlists benchfiles test signoff layout-rules $(BENCHES) clean
+.PHONY: all netlists benchfiles test signoff layout-rules diffamp-two-stage $(BENCHES) clean
 
 all: netlists benchfiles
 
@@ -59,6 +59,25 @@ signoff: all
 # LU.b and wide-line spacing margins of the drawn buffer; the kit's DRC stays the judge
 layout-rules: build/gds/akagate_fgbuf.gds
 	$(PYTHON) scripts/layout_rules.py --top akagate_fgbuf $<
+
+# difference stage alone against two-stage variants, by hand at three corners and outside CI
+# per corner: MOS, resistor and capacitor libraries, temperature, VDD, akagate_bias VBP current
+DIFFAMP_CORNERS := tt slow fast
+diffamp_tt := mos_tt res_typ cap_typ 27 1.2 2.641u
+diffamp_slow := mos_ss res_wcs cap_wcs -40 1.08 1.237u
+diffamp_fast := mos_ff res_bcs cap_bcs 85 1.32 4.111u
+
+build/diffamp/%/diffamp_corner.inc:
+	mkdir -p $(@D)
+	cp $(KIT)/libs.tech/ngspice/.spiceinit $(@D)/.spiceinit
+	set -- $(diffamp_$*); printf '.lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vsup = %s\n.param ibias = %s\n' "$$@" > $@
+
+diffamp-two-stage: $(DIFFAMP_CORNERS:%=build/diffamp/%/diffamp_corner.inc) build/spice/akagate_diffamp.sp build/spice/akagate_rnet.sp
+	@for corner in $(DIFFAMP_CORNERS); do \
+	  (cd build/diffamp/$$corner && ngspice -b $(CURDIR)/benches/diffamp_two_stage.sp > run.log 2>&1) \
+	    || { echo "diffamp-two-stage: ngspice failed at $$corner, see build/diffamp/$$corner/run.log"; exit 1; }; \
+	  sed -n "s/^\([a-z0-9_.]* = .*\)/$$corner \1/p" build/diffamp/$$corner/run.log; \
+	done
 
 clean:
 	rm -rf build
