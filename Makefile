@@ -61,7 +61,8 @@ layout-rules: build/gds/akagate_fgbuf.gds
 	$(PYTHON) scripts/layout_rules.py --top akagate_fgbuf $<
 
 # difference stage alone against two-stage variants, by hand at three corners and outside CI
-# per corner: MOS, resistor and capacitor libraries, temperature, VDD, akagate_bias VBP current
+# per corner: MOS, resistor and capacitor libraries, temperature, VDD, and the akagate_bias VBP
+# current that diffamp_vbp_current.sp prints there
 DIFFAMP_CORNERS := tt slow fast
 diffamp_tt := mos_tt res_typ cap_typ 27 1.2 2.641u
 diffamp_slow := mos_ss res_wcs cap_wcs -40 1.08 1.237u
@@ -72,11 +73,13 @@ build/diffamp/%/diffamp_corner.inc:
 	cp $(KIT)/libs.tech/ngspice/.spiceinit $(@D)/.spiceinit
 	set -- $(diffamp_$*); printf '.lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vsup = %s\n.param ibias = %s\n' "$$@" > $@
 
-diffamp-two-stage: $(DIFFAMP_CORNERS:%=build/diffamp/%/diffamp_corner.inc) build/spice/akagate_diffamp.sp build/spice/akagate_rnet.sp
+diffamp-two-stage: $(DIFFAMP_CORNERS:%=build/diffamp/%/diffamp_corner.inc) build/spice/akagate_diffamp.sp build/spice/akagate_rnet.sp build/spice/akagate_bias.sp
 	@for corner in $(DIFFAMP_CORNERS); do \
-	  (cd build/diffamp/$$corner && ngspice -b $(CURDIR)/benches/diffamp_two_stage.sp > run.log 2>&1) \
-	    || { echo "diffamp-two-stage: ngspice failed at $$corner, see build/diffamp/$$corner/run.log"; exit 1; }; \
-	  sed -n "s/^\([a-z0-9_.]* = .*\)/$$corner \1/p" build/diffamp/$$corner/run.log; \
+	  for deck in diffamp_vbp_current diffamp_two_stage; do \
+	    (cd build/diffamp/$$corner && ngspice -b $(CURDIR)/benches/$$deck.sp > $$deck.log 2>&1) \
+	      || { echo "diffamp-two-stage: $$deck failed at $$corner, see build/diffamp/$$corner/$$deck.log"; exit 1; }; \
+	    sed -n "s/^\([a-z0-9_.]* = .*\)/$$corner \1/p" build/diffamp/$$corner/$$deck.log; \
+	  done; \
 	done
 
 clean:

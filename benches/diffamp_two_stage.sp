@@ -26,7 +26,7 @@ xcc OUT zero cap_cmim w={cw} l={cw} m=1
 
 * the same with a wide-swing NMOS cascode mirror in the first stage
 .subckt two_stage_cascode VDD VSS INP INN OUT VBP PDB
-+ params: lp=8u wm=20u lm=8u wc=20u lc=2u wb=1u lb=8u wsrc=120u lsrc=1u ngsrc=60 wsink=60u lsink=2u ngsink=12 cw=45u rzl=5u
++ params: lp=8u wm=80u lm=8u wc=80u lc=2u wb=4u lb=8u wsrc=120u lsrc=1u ngsrc=60 wsink=60u lsink=2u ngsink=12 cw=45u rzl=5u
 xmtail tail VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=10 as=6p ad=6p ps=40.6u pd=40.6u
 xminp stage1 INP tail tail sg13_lv_pmos w=80u l={lp} ng=8 as=24p ad=24p ps=160.6u pd=160.6u
 xminn mirror INN tail tail sg13_lv_pmos w=80u l={lp} ng=8 as=24p ad=24p ps=160.6u pd=160.6u
@@ -66,7 +66,7 @@ vdif dif 0 0
 bo1 o1 0 v = v(cm) + v(dif)/2
 bo2 o2 0 v = v(cm) - v(dif)/2
 
-* ideal op-amp, three-stage, and two-stage variants
+* an ideal op-amp for the network's own error, the three-stage, and two-stage variants
 xhideal vdd o1 o2 refs p_ideal n_ideal out_ideal vbp_ideal harness
 eideal outd_ideal 0 p_ideal n_ideal 1e6
 xhthree vdd o1 o2 refs p_three n_three out_three vbp_three harness
@@ -95,6 +95,7 @@ iprobe_cascode 0 outd_cascode dc 0 ac 0
 .control
 set num_threads=1
 set amplifiers = ( ideal three plain long cascode )
+set looped = ( three plain long cascode )
 let failed = 0
 
 foreach vcm 0.25 0.8
@@ -116,20 +117,20 @@ foreach vcm 0.25 0.8
 
   * loop gain at zero difference, voltage injection then current injection
   alter vdif dc = 0
-  foreach amp $amplifiers
+  foreach amp $looped
     alter vprobe_{$amp} acmag = 1
   end
   ac dec 20 1 1g
   set vplot = $curplot
-  foreach amp $amplifiers
+  foreach amp $looped
     alter vprobe_{$amp} acmag = 0
     alter iprobe_{$amp} acmag = 1
   end
   ac dec 20 1 1g
-  foreach amp $amplifiers
+  foreach amp $looped
     alter iprobe_{$amp} acmag = 0
   end
-  foreach amp $amplifiers
+  foreach amp $looped
     let vx1 = {$vplot}.v(outd_{$amp})
     let ix1 = {$vplot}.i(vprobe_{$amp})
     let vx = v(outd_{$amp})
@@ -137,7 +138,7 @@ foreach vcm 0.25 0.8
     let loopgain = 0 - 1/(1 - 1/(2*(ix1*vx - vx1*ix) + vx1 + ix))
     let magnitude = abs(loopgain)
     let phase = 180 + 180/pi*cph(loopgain)
-    let dcgain = magnitude[0]
+    let lowgain = magnitude[0]
     let crossing = -1
     let margin = -999
     meas ac crossing when magnitude=1 fall=1
@@ -146,7 +147,7 @@ foreach vcm 0.25 0.8
       echo "diffamp_two_stage: no unity crossing for $amp"
       let failed = 1
     end
-    echo "{$amp}_loop_gain_dc_cm{$vcm} = $&dcgain"
+    echo "{$amp}_loop_gain_1hz_cm{$vcm} = $&lowgain"
     echo "{$amp}_phase_margin_deg_cm{$vcm} = $&margin"
     echo "{$amp}_crossing_hz_cm{$vcm} = $&crossing"
   end
