@@ -33,4 +33,4 @@ Gain error at a common mode of 0.25 V and 0.8 V, and the smaller phase margin of
 
 The figures come from `make diffamp-two-stage`, which runs both decks with ngspice from build/diffamp/tt, build/diffamp/slow and build/diffamp/fast. Each directory holds the kit's .spiceinit and a diffamp_corner.inc with the libraries mos_tt, res_typ and cap_typ at 1.2 V and 27 C, mos_ss, res_wcs and cap_wcs at 1.08 V and -40 C, or mos_ff, res_bcs and cap_bcs at 1.32 V and 85 C. The target runs outside CI and feeds no row.
 
-The cascode variant is the best two-stage found. Its sizes were picked from about 35 further sizings run by hand in temporary copies of the bench at the three corners, covering cascode bias diode widths of 1 um to 6 um, cascode and mirror widths of 20 um to 80 um, sinks of 15 um to 90 um width and 2 um to 4 um length, pair lengths of 4 um to 12 um and output sources of 10 to 30 VBP units. It stays within the 0.3 % of the open-loop gain section at tt and slow, and misses it at fast with -0.52 % at a 0.25 V common mode. There the sink gate has to sit above the cascode's saturation and below the level where the input pair, at a 0.13 V to 0.36 V input, leaves saturation, and the two limits nearly meet. A sink with a smaller W/L lifts the gate for the cascode but drives the pair out of saturation (-18 % at fast), and a lower cascode bias costs gain at tt and slow. The cascode variant also draws twice the output current of akagate_diffamp, and its margin at fast is 57.1 degrees against 65.3.
+The cascode variant is the best two-stage found. Its sizes were picked from about 35 further sizings run by hand in temporary copies of the bench, most of them at all three corners, covering cascode bias diode widths of 1 um to 6 um, cascode and mirror widths of 20 um to 80 um, sinks of 15 um to 90 um width and 2 um to 4 um length, pair lengths of 4 um to 12 um and output sources of 10 to 30 VBP units. It stays within the 0.3 % of the open-loop gain section at tt and slow, and misses it at fast with -0.52 % at a 0.25 V common mode. There the sink gate has to sit above the cascode's saturation and below the level where the input pair leaves saturation at the low input common mode that a 0.25 V bridge gives, and the two limits nearly meet. A sink with a smaller W/L lifts the gate for the cascode but drives the pair out of saturation (-18 % at fast), and a lower cascode bias costs gain at tt and slow. The cascode variant also draws twice the output current of akagate_diffamp, and its margin at fast is 57.1 degrees against 65.3.
