@@ -8,11 +8,12 @@ T {akagate_bias} 100 -800 0 0 0.5 0.5 {}
 C {iopin.sym} 100 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 100 -660 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 200 -150 0 0 {name=p3 lab=PD}
-C {ipin.sym} 4800 100 0 0 {name=p4 lab=HOLD}
+C {ipin.sym} 5650 100 0 0 {name=p4 lab=HOLD}
 C {ipin.sym} 480 -150 0 0 {name=p5 lab=BOOST}
+C {ipin.sym} 2480 -300 0 0 {name=p9 lab=REF}
 C {opin.sym} 2440 -340 0 0 {name=p6 lab=VBP}
-C {opin.sym} 4520 -180 0 0 {name=p7 lab=VFG}
-C {opin.sym} 5460 -150 0 0 {name=p8 lab=RDY}
+C {opin.sym} 5370 -180 0 0 {name=p7 lab=VFG}
+C {opin.sym} 6310 -150 0 0 {name=p8 lab=RDY}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPDI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -83,28 +84,22 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -400 0 0 {name=MPUV l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -400 0 0 {name=MRS l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -200 0 0 {name=MREP l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 2600 -300 0 0 {name=RA w=0.5u l=1033u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2600 -140 0 0 {name=RB w=0.5u l=568u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 100 0 0 {name=MNR l=1u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.856p ad=2.856p ps=17.48u pd=17.48u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 100 0 1 {name=MNC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/rppd.sym} 2600 -250 0 0 {name=RTOP w=0.5u l=554u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 -10 0 0 {name=RBOT w=0.5u l=984u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 100 0 0 {name=MDS l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -400 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -400 0 0 {name=MTB l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -400 0 1 {name=MTB l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -280 0 0 {name=MTBS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 -400 0 0 {name=MGT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -400 0 0 {name=MGT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -150 0 0 {name=MI1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -121,7 +116,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 3480 100 0 1 {name=MI4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3720 100 0 0 {name=MI6 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 100 0 0 {name=MI6 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -400 0 1 {name=MI9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -130,56 +125,59 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -150 0 1 {name=MI7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -150 0 0 {name=MI8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4120 -150 0 0 {name=MI8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -400 0 0 {name=MPS l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=MPS l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -260 0 0 {name=MPASS l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -260 0 0 {name=MPASS l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 100 0 0 {name=MNS l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=MNS l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4280 100 0 0 {name=MNSB l=1u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 5130 100 0 0 {name=MNSB l=1u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 as=18.6p ad=18.6p ps=103.7u pd=103.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4280 -60 0 0 {name=MNSBS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4720 100 0 0 {name=MGS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 100 0 0 {name=MGS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 4350 20 1 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 4250 20 1 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4280 100 0 0 {name=MNC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5270 -100 0 0 {name=MNC5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 4580 -180 3 0 {name=RISO w=2u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -400 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/cap_cmim.sym} 5570 130 0 0 {name=CT model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5690 100 0 0 {name=MCH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5830 100 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6010 -400 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6010 -60 0 0 {name=MN4A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6010 100 0 0 {name=MN4B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6190 -400 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 3950 20 1 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3850 20 1 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3880 100 0 0 {name=MNC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4420 -100 0 0 {name=MNC5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 4180 -180 3 0 {name=RISO w=2u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -400 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/cap_cmim.sym} 4720 130 0 0 {name=CT model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4840 100 0 0 {name=MCH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4980 100 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5160 -400 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5160 -60 0 0 {name=MN4A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5160 100 0 0 {name=MN4B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5340 -400 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5340 100 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6190 100 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {pd inverter} 330 -362 0 0 0.2 0.2 {}
@@ -206,46 +204,47 @@ T {unit devices in parallel} 2110 -470 0 0 0.2 0.2 {}
 T {blocks branch in power-down} 2230 -222 0 0 0.2 0.2 {}
 T {sets unit current on vbp} 2230 138 0 0 0.2 0.2 {}
 T {vbp to vdd in power-down} 2390 -410 0 0 0.2 0.2 {}
-T {blocks replica in power-down} 2730 -362 0 0 0.2 0.2 {}
-T {input pair finger at pair density} 2730 -162 0 0 0.2 0.2 {}
-T {vgs multiplier} 2480 -310 0 0 0.2 0.2 {}
-T {vr is vdd less 1.55 vgs} 2440 -150 0 0 0.2 0.2 {}
-T {replica and divider current} 2730 138 0 0 0.2 0.2 {}
-T {vr clamp} 2890 138 0 0 0.2 0.2 {}
 T {idle tail on pg, starts before vbp} 3250 -470 0 0 0.2 0.2 {}
-T {boost tail} 3560 -470 0 0 0.2 0.2 {}
-T {boost switch} 3550 -242 0 0 0.2 0.2 {}
+T {divider of ref, vfg settles at 0.64 ref} 2380 -260 0 0 0.2 0.2 {}
+T {lower leg, sets the ratio with rtop} 2380 0 0 0 0.2 0.2 {}
+T {opens the divider in power-down} 2630 138 0 0 0.2 0.2 {}
+T {boost tail} 3440 -470 0 0 0.2 0.2 {}
 T {input pair} 3230 -210 0 0 0.2 0.2 {}
 T {input pair} 3510 -112 0 0 0.2 0.2 {}
 T {mirror} 3350 138 0 0 0.2 0.2 {}
 T {mirror} 3050 138 0 0 0.2 0.2 {}
 T {mirror} 3400 138 0 0 0.2 0.2 {}
-T {mirror} 3770 138 0 0 0.2 0.2 {}
+T {mirror} 4170 138 0 0 0.2 0.2 {}
 T {blocks the pmos mirror in power-down} 2980 -470 0 0 0.2 0.2 {}
 T {mirror} 3030 -112 0 0 0.2 0.2 {}
-T {mirror, output swings to vdd} 3770 -112 0 0 0.2 0.2 {}
-T {blocks pass device in power-down} 4150 -470 0 0 0.2 0.2 {}
-T {sources the charging current} 4150 -250 0 0 0.2 0.2 {}
-T {idle sink} 4150 138 0 0 0.2 0.2 {}
-T {boost sink} 4330 138 0 0 0.2 0.2 {}
-T {boost switch} 4330 -22 0 0 0.2 0.2 {}
-T {nulling resistor} 3930 -30 0 0 0.2 0.2 {}
-T {miller capacitor} 3800 -30 0 0 0.2 0.2 {}
-T {pass gate clamp} 3930 138 0 0 0.2 0.2 {}
-T {holds vfg at vss} 4470 -62 0 0 0.2 0.2 {}
-T {isolates 260 pF of gates, damps the loop} 4150 -162 0 0 0.2 0.2 {}
-T {timer current from the reference} 4750 -362 0 0 0.2 0.2 {}
-T {ready delay for vfg settling at fast} 4600 170 0 0 0.2 0.2 {}
-T {clears timer} 4890 138 0 0 0.2 0.2 {}
-T {clears timer} 5030 138 0 0 0.2 0.2 {}
-T {first inverter, no latch: ramp is monotonic} 5060 -470 0 0 0.2 0.2 {}
-T {stacked for leakage} 5210 -22 0 0 0.2 0.2 {}
-T {stacked for leakage} 5210 138 0 0 0.2 0.2 {}
-T {output inverter} 5390 -362 0 0 0.2 0.2 {}
-T {output inverter} 5390 138 0 0 0.2 0.2 {}
-N 200 -500 5400 -500 {}
+T {mirror, output swings to vdd} 4170 -112 0 0 0.2 0.2 {}
+T {blocks pass device in power-down} 4550 -470 0 0 0.2 0.2 {}
+T {sources the charging current} 4550 -250 0 0 0.2 0.2 {}
+T {idle sink} 4550 138 0 0 0.2 0.2 {}
+T {holds the boost device off} 3730 -300 0 0 0.2 0.2 {}
+T {switches the boost at the gate
+so the reference sees no kick} 3950 -300 0 0 0.2 0.2 {}
+T {boost sink} 5180 138 0 0 0.2 0.2 {}
+T {switches the boost at the gate
+so the reference sees no kick} 4700 -10 0 0 0.2 0.2 {}
+T {holds the boost device off} 4950 -10 0 0 0.2 0.2 {}
+T {nulling resistor} 4330 -30 0 0 0.2 0.2 {}
+T {miller capacitor} 4200 -30 0 0 0.2 0.2 {}
+T {pass gate clamp} 4330 138 0 0 0.2 0.2 {}
+T {holds vfg at vss} 5320 -62 0 0 0.2 0.2 {}
+T {isolates 260 pF of gates, damps the loop} 4550 -162 0 0 0.2 0.2 {}
+T {timer current from the reference} 5600 -362 0 0 0.2 0.2 {}
+T {ready delay for vfg settling at fast} 5450 170 0 0 0.2 0.2 {}
+T {clears timer} 5740 138 0 0 0.2 0.2 {}
+T {clears timer} 5880 138 0 0 0.2 0.2 {}
+T {first inverter, no latch: ramp is monotonic} 5910 -470 0 0 0.2 0.2 {}
+T {stacked for leakage} 6060 -22 0 0 0.2 0.2 {}
+T {stacked for leakage} 6060 138 0 0 0.2 0.2 {}
+T {output inverter} 6240 -362 0 0 0.2 0.2 {}
+T {output inverter} 6240 138 0 0 0.2 0.2 {}
+N 200 -500 6250 -500 {}
 C {lab_pin.sym} 200 -500 0 0 {name=l1 lab=VDD}
-N 200 200 5400 200 {}
+N 200 200 6250 200 {}
 C {lab_pin.sym} 200 200 0 0 {name=l2 lab=VSS}
 N 320 -430 320 -500 {}
 N 320 -400 340 -400 {}
@@ -378,35 +377,16 @@ N 2320 -400 2300 -400 {}
 C {lab_pin.sym} 2300 -400 0 0 {name=l17 lab=PDB}
 N 2360 -370 2360 -340 {}
 N 2200 -340 2440 -340 {}
-N 2700 -430 2700 -500 {}
-N 2700 -400 2720 -400 {}
-N 2720 -400 2720 -500 {}
-N 2660 -400 2640 -400 {}
-C {lab_pin.sym} 2640 -400 0 0 {name=l18 lab=PD}
-N 2700 -370 2700 -230 {}
-N 2700 -200 2720 -200 {}
-N 2720 -200 2720 -300 {}
-N 2720 -300 2700 -300 {}
-N 2600 -330 2600 -350 {}
-N 2600 -350 2700 -350 {}
-N 2600 -270 2600 -170 {}
-N 2660 -200 2600 -200 {}
-N 2600 -110 2600 -80 {}
-N 2600 -80 2700 -80 {}
-N 2700 -170 2700 70 {}
-N 2660 100 2640 100 {}
-C {lab_pin.sym} 2640 100 0 0 {name=l19 lab=NG}
-N 2700 130 2700 200 {}
-N 2700 100 2720 100 {}
-N 2720 100 2720 200 {}
-N 2820 130 2820 200 {}
-N 2820 100 2800 100 {}
-N 2800 100 2800 200 {}
-N 2860 100 2880 100 {}
-C {lab_pin.sym} 2880 100 0 1 {name=l20 lab=PD}
-N 2820 70 2820 0 {}
-N 2820 0 2700 0 {}
-N 2700 -40 3280 -40 {}
+N 2480 -300 2600 -300 {}
+N 2600 -300 2600 -280 {}
+N 2600 -220 2600 -40 {}
+N 2600 20 2600 70 {}
+N 2560 100 2540 100 {}
+C {lab_pin.sym} 2540 100 0 0 {name=l19 lab=PDB}
+N 2600 130 2600 200 {}
+N 2600 100 2620 100 {}
+N 2620 100 2620 200 {}
+N 2600 -40 3280 -40 {}
 C {lab_wire.sym} 2760 -40 0 0 {name=l21 lab=VR}
 N 3280 -40 3280 -150 {}
 N 3280 -150 3300 -150 {}
@@ -416,163 +396,185 @@ N 3100 -400 3100 -500 {}
 N 3160 -400 3180 -400 {}
 C {lab_pin.sym} 3180 -400 0 1 {name=l22 lab=PD}
 N 3120 -370 3120 -180 {}
-N 3120 -340 3740 -340 {}
-N 3740 -340 3740 -180 {}
+N 3120 -320 4140 -320 {}
+N 4140 -320 4140 -180 {}
 N 3340 -430 3340 -500 {}
 N 3340 -400 3360 -400 {}
 N 3360 -400 3360 -500 {}
 N 3300 -400 3280 -400 {}
 C {lab_pin.sym} 3280 -400 0 0 {name=l23 lab=PG}
 N 3520 -430 3520 -500 {}
-N 3520 -400 3540 -400 {}
-N 3540 -400 3540 -500 {}
-N 3480 -400 3460 -400 {}
-C {lab_pin.sym} 3460 -400 0 0 {name=l24 lab=PG}
-N 3520 -370 3520 -310 {}
-N 3520 -280 3540 -280 {}
-N 3540 -280 3540 -400 {}
-N 3480 -280 3460 -280 {}
-C {lab_pin.sym} 3460 -280 0 0 {name=l25 lab=BOOSTB}
+N 3520 -400 3500 -400 {}
+N 3500 -400 3500 -500 {}
+N 3520 -370 3520 -180 {}
+N 3560 -400 3580 -400 {}
+N 3580 -400 3580 -350 {}
+N 3580 -350 3940 -350 {}
+C {lab_wire.sym} 3640 -350 0 0 {name=l58 lab=GTB}
+N 3720 -430 3720 -500 {}
+N 3720 -400 3740 -400 {}
+N 3740 -400 3740 -500 {}
+N 3680 -400 3660 -400 {}
+C {lab_pin.sym} 3660 -400 0 0 {name=l59 lab=BOOST}
+N 3720 -370 3720 -350 {}
+N 3940 -430 3940 -470 {}
+N 3940 -470 3900 -470 {}
+C {lab_pin.sym} 3900 -470 0 0 {name=l60 lab=PG}
+N 3940 -400 3960 -400 {}
+N 3960 -400 3960 -500 {}
+N 3900 -400 3880 -400 {}
+C {lab_pin.sym} 3880 -400 0 0 {name=l61 lab=BOOSTB}
+N 3940 -370 3940 -350 {}
 N 3340 -370 3340 -180 {}
 N 3340 -180 3460 -180 {}
 N 3460 -180 3520 -180 {}
-N 3520 -250 3520 -180 {}
 N 3340 -150 3360 -150 {}
 N 3360 -150 3360 -180 {}
 N 3460 -150 3440 -150 {}
 N 3440 -150 3440 -180 {}
 N 3120 -150 3100 -150 {}
 N 3100 -150 3100 -400 {}
-N 3740 -150 3760 -150 {}
-N 3760 -150 3760 -500 {}
+N 4140 -150 4160 -150 {}
+N 4160 -150 4160 -500 {}
 N 3160 -150 3180 -150 {}
 N 3180 -150 3180 -60 {}
-N 3120 -60 3680 -60 {}
-N 3680 -60 3680 -150 {}
-N 3680 -150 3700 -150 {}
+N 3120 -60 4080 -60 {}
+N 4080 -60 4080 -150 {}
+N 4080 -150 4100 -150 {}
 N 3120 -120 3120 70 {}
 N 3340 -120 3340 70 {}
 N 3460 -120 3460 70 {}
-N 3740 -120 3740 70 {}
+N 4140 -120 4140 70 {}
 N 3160 100 3300 100 {}
 N 3230 100 3230 20 {}
 N 3230 20 3340 20 {}
-N 3500 100 3700 100 {}
-N 3600 100 3600 20 {}
-N 3600 20 3460 20 {}
+N 3500 100 4100 100 {}
+N 4000 100 4000 20 {}
+N 4000 20 3460 20 {}
 N 3120 130 3120 200 {}
 N 3340 130 3340 200 {}
 N 3460 130 3460 200 {}
-N 3740 130 3740 200 {}
+N 4140 130 4140 200 {}
 N 3120 100 3100 100 {}
 N 3100 100 3100 200 {}
 N 3340 100 3360 100 {}
 N 3360 100 3360 200 {}
 N 3460 100 3440 100 {}
 N 3440 100 3440 200 {}
-N 3740 100 3760 100 {}
-N 3760 100 3760 200 {}
-N 3500 -150 3580 -150 {}
-N 3580 -150 3580 -220 {}
-N 3580 -220 4120 -220 {}
-N 4120 -430 4120 -500 {}
-N 4120 -400 4140 -400 {}
-N 4140 -400 4140 -500 {}
-N 4080 -400 4060 -400 {}
-C {lab_pin.sym} 4060 -400 0 0 {name=l26 lab=PD}
-N 4120 -370 4120 -290 {}
-N 4120 -260 4140 -260 {}
-N 4140 -260 4140 -400 {}
-N 4120 -230 4120 70 {}
-C {lab_wire.sym} 4120 -20 3 0 {name=l27 lab=VFGD}
-N 3740 -60 4060 -60 {}
-C {lab_wire.sym} 3800 -60 0 0 {name=l28 lab=XG2}
-N 4060 -60 4060 -260 {}
-N 4060 -260 4080 -260 {}
-N 3740 20 3820 20 {}
-N 3880 20 3920 20 {}
-N 3980 20 4120 20 {}
-N 3900 70 3900 50 {}
-N 3900 50 3800 50 {}
-N 3800 50 3800 20 {}
-N 3860 100 3840 100 {}
-C {lab_pin.sym} 3840 100 0 0 {name=l29 lab=PD}
-N 3900 130 3900 200 {}
-N 3900 100 3920 100 {}
-N 3920 100 3920 200 {}
-N 4080 100 4060 100 {}
-C {lab_pin.sym} 4060 100 0 0 {name=l30 lab=NG}
-N 4120 130 4120 200 {}
-N 4120 100 4140 100 {}
-N 4140 100 4140 200 {}
-N 4260 -60 4240 -60 {}
-C {lab_pin.sym} 4240 -60 0 0 {name=l31 lab=BOOST}
-N 4300 -90 4300 -130 {}
-N 4300 -130 4120 -130 {}
-N 4300 -30 4300 70 {}
-N 4300 -60 4320 -60 {}
-N 4320 -60 4320 100 {}
+N 4140 100 4160 100 {}
+N 4160 100 4160 200 {}
+N 3500 -150 3980 -150 {}
+N 3980 -150 3980 -220 {}
+N 3980 -220 4520 -220 {}
+N 4520 -430 4520 -500 {}
+N 4520 -400 4540 -400 {}
+N 4540 -400 4540 -500 {}
+N 4480 -400 4460 -400 {}
+C {lab_pin.sym} 4460 -400 0 0 {name=l26 lab=PD}
+N 4520 -370 4520 -290 {}
+N 4520 -260 4540 -260 {}
+N 4540 -260 4540 -400 {}
+N 4520 -230 4520 70 {}
+C {lab_wire.sym} 4520 -20 3 0 {name=l27 lab=VFGD}
+N 4140 -60 4460 -60 {}
+C {lab_wire.sym} 4200 -60 0 0 {name=l28 lab=XG2}
+N 4460 -60 4460 -260 {}
+N 4460 -260 4480 -260 {}
+N 4140 20 4220 20 {}
+N 4280 20 4320 20 {}
+N 4380 20 4520 20 {}
+N 4300 70 4300 50 {}
+N 4300 50 4200 50 {}
+N 4200 50 4200 20 {}
 N 4260 100 4240 100 {}
-C {lab_pin.sym} 4240 100 0 0 {name=l32 lab=NG}
+C {lab_pin.sym} 4240 100 0 0 {name=l29 lab=PD}
 N 4300 130 4300 200 {}
 N 4300 100 4320 100 {}
 N 4320 100 4320 200 {}
-N 4120 -180 4150 -180 {}
-N 4210 -180 4520 -180 {}
-N 4440 -130 4440 -180 {}
-N 4400 -100 4380 -100 {}
-C {lab_pin.sym} 4380 -100 0 0 {name=l33 lab=PD}
-N 4440 -70 4440 200 {}
-N 4440 -100 4460 -100 {}
-N 4460 -100 4460 200 {}
-N 4720 -430 4720 -500 {}
-N 4720 -400 4740 -400 {}
-N 4740 -400 4740 -500 {}
-N 4680 -400 4660 -400 {}
-C {lab_pin.sym} 4660 -400 0 0 {name=l34 lab=PG}
-N 4720 -370 4720 100 {}
-N 4720 160 4720 200 {}
-N 4720 20 5000 20 {}
-N 5000 20 5000 70 {}
-N 4860 20 4860 70 {}
-N 4800 100 4820 100 {}
-N 4860 130 4860 200 {}
-N 4860 100 4880 100 {}
-N 4880 100 4880 200 {}
-N 4960 100 4940 100 {}
-C {lab_pin.sym} 4940 100 0 0 {name=l35 lab=PD}
-N 5000 130 5000 200 {}
-N 5000 100 5020 100 {}
-N 5020 100 5020 200 {}
-N 4720 -200 5120 -200 {}
-C {lab_wire.sym} 4800 -200 0 0 {name=l36 lab=XTM}
-N 5180 -430 5180 -500 {}
-N 5180 -400 5200 -400 {}
-N 5200 -400 5200 -500 {}
-N 5180 -370 5180 -90 {}
-N 5180 -30 5180 70 {}
-N 5180 130 5180 200 {}
-N 5180 -60 5200 -60 {}
-N 5200 -60 5200 100 {}
-N 5180 100 5200 100 {}
-N 5200 100 5200 200 {}
-N 5120 -400 5120 100 {}
-N 5140 -400 5120 -400 {}
-N 5140 -60 5120 -60 {}
-N 5140 100 5120 100 {}
-N 5180 -250 5300 -250 {}
-C {lab_wire.sym} 5220 -250 0 0 {name=l37 lab=XN1}
-N 5360 -430 5360 -500 {}
-N 5360 -400 5380 -400 {}
-N 5380 -400 5380 -500 {}
-N 5360 130 5360 200 {}
-N 5360 100 5380 100 {}
-N 5380 100 5380 200 {}
-N 5300 -400 5300 100 {}
-N 5320 -400 5300 -400 {}
-N 5320 100 5300 100 {}
-N 5360 -370 5360 70 {}
-N 5360 -150 5460 -150 {}
+N 4480 100 4460 100 {}
+C {lab_pin.sym} 4460 100 0 0 {name=l30 lab=NG}
+N 4520 130 4520 200 {}
+N 4520 100 4540 100 {}
+N 4540 100 4540 200 {}
+N 5150 -130 4520 -130 {}
+N 5150 -130 5150 70 {}
+N 5110 100 5080 100 {}
+N 5080 100 5080 40 {}
+N 5080 40 4740 40 {}
+C {lab_wire.sym} 4860 40 0 0 {name=l62 lab=GSB}
+N 4740 40 4740 70 {}
+N 4700 100 4680 100 {}
+C {lab_pin.sym} 4680 100 0 0 {name=l63 lab=BOOST}
+N 4740 100 4760 100 {}
+N 4760 100 4760 200 {}
+N 4740 130 4740 160 {}
+N 4740 160 4720 160 {}
+C {lab_pin.sym} 4720 160 0 0 {name=l64 lab=NG}
+N 4980 40 4980 70 {}
+N 4940 100 4920 100 {}
+C {lab_pin.sym} 4920 100 0 0 {name=l65 lab=BOOSTB}
+N 4980 100 5000 100 {}
+N 5000 100 5000 200 {}
+N 4980 130 4980 200 {}
+N 5150 130 5150 200 {}
+N 5150 100 5170 100 {}
+N 5170 100 5170 200 {}
+N 4520 -180 4550 -180 {}
+N 4610 -180 5370 -180 {}
+N 5290 -130 5290 -180 {}
+N 5250 -100 5230 -100 {}
+C {lab_pin.sym} 5230 -100 0 0 {name=l33 lab=PD}
+N 5290 -70 5290 200 {}
+N 5290 -100 5310 -100 {}
+N 5310 -100 5310 200 {}
+N 5570 -430 5570 -500 {}
+N 5570 -400 5590 -400 {}
+N 5590 -400 5590 -500 {}
+N 5530 -400 5510 -400 {}
+C {lab_pin.sym} 5510 -400 0 0 {name=l34 lab=PG}
+N 5570 -370 5570 100 {}
+N 5570 160 5570 200 {}
+N 5570 20 5850 20 {}
+N 5850 20 5850 70 {}
+N 5710 20 5710 70 {}
+N 5650 100 5670 100 {}
+N 5710 130 5710 200 {}
+N 5710 100 5730 100 {}
+N 5730 100 5730 200 {}
+N 5810 100 5790 100 {}
+C {lab_pin.sym} 5790 100 0 0 {name=l35 lab=PD}
+N 5850 130 5850 200 {}
+N 5850 100 5870 100 {}
+N 5870 100 5870 200 {}
+N 5570 -200 5970 -200 {}
+C {lab_wire.sym} 5650 -200 0 0 {name=l36 lab=XTM}
+N 6030 -430 6030 -500 {}
+N 6030 -400 6050 -400 {}
+N 6050 -400 6050 -500 {}
+N 6030 -370 6030 -90 {}
+N 6030 -30 6030 70 {}
+N 6030 130 6030 200 {}
+N 6030 -60 6050 -60 {}
+N 6050 -60 6050 100 {}
+N 6030 100 6050 100 {}
+N 6050 100 6050 200 {}
+N 5970 -400 5970 100 {}
+N 5990 -400 5970 -400 {}
+N 5990 -60 5970 -60 {}
+N 5990 100 5970 100 {}
+N 6030 -250 6150 -250 {}
+C {lab_wire.sym} 6070 -250 0 0 {name=l37 lab=XN1}
+N 6210 -430 6210 -500 {}
+N 6210 -400 6230 -400 {}
+N 6230 -400 6230 -500 {}
+N 6210 130 6210 200 {}
+N 6210 100 6230 100 {}
+N 6230 100 6230 200 {}
+N 6150 -400 6150 100 {}
+N 6170 -400 6150 -400 {}
+N 6170 100 6150 100 {}
+N 6210 -370 6210 70 {}
+N 6210 -150 6310 -150 {}
 C {lab_wire.sym} 1180 -160 3 0 {name=l38 lab=XN2}
 C {lab_wire.sym} 1180 -10 3 0 {name=l39 lab=XR1}
 C {lab_wire.sym} 1520 -330 3 0 {name=l40 lab=XS1}
@@ -581,15 +583,12 @@ C {lab_wire.sym} 1760 -120 3 0 {name=l42 lab=XW1}
 C {lab_wire.sym} 1760 -40 3 0 {name=l43 lab=XW2}
 C {lab_wire.sym} 1760 40 3 0 {name=l44 lab=XW3}
 C {lab_wire.sym} 2200 -100 3 0 {name=l45 lab=XNV}
-C {lab_wire.sym} 2700 -260 3 0 {name=l46 lab=XRS}
-C {lab_wire.sym} 2600 -240 3 0 {name=l47 lab=XRA}
+C {lab_wire.sym} 2600 25 3 0 {name=l46 lab=XDB}
 C {lab_wire.sym} 3400 -180 0 0 {name=l48 lab=XT}
-C {lab_wire.sym} 3520 -320 3 0 {name=l49 lab=XTB}
 C {lab_wire.sym} 3340 -100 3 0 {name=l50 lab=XD1}
 C {lab_wire.sym} 3460 -100 3 0 {name=l51 lab=XD2}
 C {lab_wire.sym} 3560 -60 0 0 {name=l52 lab=XD5}
-C {lab_wire.sym} 3200 -340 0 0 {name=l53 lab=XSW}
-C {lab_wire.sym} 4120 -330 3 0 {name=l54 lab=XPS}
-C {lab_wire.sym} 4300 20 3 0 {name=l55 lab=XSB}
-C {lab_wire.sym} 3900 20 0 0 {name=l56 lab=XCM}
-C {lab_wire.sym} 5180 20 3 0 {name=l57 lab=XN4}
+C {lab_wire.sym} 3200 -320 0 0 {name=l53 lab=XSW}
+C {lab_wire.sym} 4520 -330 3 0 {name=l54 lab=XPS}
+C {lab_wire.sym} 4300 20 0 0 {name=l56 lab=XCM}
+C {lab_wire.sym} 6030 20 3 0 {name=l57 lab=XN4}
