@@ -44,8 +44,7 @@ set num_threads=1
 save all
 
 let gates = vector(4)
-let held = vector(4)
-let currents = vector(4)
+let transfer = vector(2)
 let differential = 0
 
 * real reset

@@ -1,14 +1,13 @@
 * floating-gate fixture
-* Each gate is held through a noiseless 1 Tohm resistor at the voltage that the real
-* wake of the same run left on it, and fed a bench current equal to its gate current,
-* so the resistor carries nothing. A 1e12 H inductor pins the DC level for the operating
-* point and is open above 1 Hz. The minus-gate pins sit on a servo that moves them by the
-* buffer's output error (sense1 and sense2, set by the bench), because at DC each buffer
-* is open loop and microvolts of pin error rail it. gate_err_mv prints how far the held
-* gates are from the real reset. The bench includes fixture_read.inc after the wake, its
-* generated restart file (every node's nodeset at its end-of-wake value, see
-* doc/notes/fixture_operating_point.md), then fixture_hold.inc. It declares gates, held
-* and currents as vector(4) before its first analysis, so that they outlive its plots.
+* Each gate is held through a noiseless 1 Tohm resistor at the voltage that the real wake
+* of the same run left on it. A 1e12 H inductor in series with 1 ohm pins that DC level for
+* the operating point, carries the gate current, and is open above 1 Hz. The minus-gate pins
+* sit on a servo that moves them by the buffer's output error (sense1 and sense2, set by the
+* bench), because at DC each buffer is open loop and microvolts of pin error rail it.
+* The bench includes fixture_read.inc after the wake, its generated restart file (every
+* node's nodeset at its end-of-wake value, see doc/notes/fixture_operating_point.md), then
+* fixture_hold.inc. It declares gates as vector(4) and transfer as vector(2) before its first analysis,
+* so that they outlive its plots.
 
 * resistor and servo are off in the real wake (fx_on = 0): 1e12 ohm to 0 V there stopped
 * a cmrr mismatch sample with a time step too small, and the servo upset the first step
@@ -34,7 +33,3 @@ rpin3 pin3 hold3 1 noisy=0
 lfix3 xdut.xa2.fgp pin3 1e12
 rpin4 pin4 servo4 1 noisy=0
 lfix4 xdut.xa2.fgn pin4 1e12
-igate1 0 xdut.xa1.fgp 0
-igate2 0 xdut.xa1.fgn 0
-igate3 0 xdut.xa2.fgp 0
-igate4 0 xdut.xa2.fgn 0

@@ -9,6 +9,16 @@ let gates[0] = g1
 let gates[1] = g2
 let gates[2] = g3
 let gates[3] = g4
+let gate_min_mv = 1e3*vecmin(gates)
+echo "gate_min_mv = $&gate_min_mv"
+
+* plus-gate step of A1 at the release over its plate step, for the fixture check
+meas tran release when v(xdut.gr)=0.5 fall=1
+let before = release - 10n
+meas tran gate_before find v(xdut.xa1.fgp) at=$&before
+meas tran plate_end avg v(inp) from=9.5u to=10u
+meas tran ref_end avg v(ref) from=9.5u to=10u
+let transfer[0] = (g1 - gate_before)/(plate_end - ref_end)
 
 * EN high for the small-signal runs; the bench's restart file then resets the circuit
 * with every node's nodeset at its value at the end of the wake

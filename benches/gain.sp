@@ -1,5 +1,7 @@
 akagate differential gain at 1 kHz with the floating-gate fixture
 * balanced bridge of bench resistors with its own excitation, centred on vcm
+* the floating gates are held by the fixture of fixture.inc; the wake before the small-signal
+* runs is real and sets their DC level
 * the differential signal is injected in series with both bridge outputs
 
 .include $ROOT/spice/akagate.sp
@@ -17,7 +19,7 @@ vref refs 0 {half}
 rref refs ref 100
 
 * bridge
-vbottom bottom 0 {vcm-half}
+vbottom bottom 0 dc {vcm-half} ac 0
 vex top bottom {vsup}
 rtp top bp 10k
 rbp bp bottom 10k
@@ -44,8 +46,7 @@ set num_threads=1
 save all
 
 let gates = vector(4)
-let held = vector(4)
-let currents = vector(4)
+let transfer = vector(2)
 
 * real reset
 tran 2n 10u 0 20n
@@ -56,6 +57,19 @@ tran 2n 10u 0 20n
 ac lin 1 1k 1k
 let gain_db = db(v(out) - v(ref))
 echo "gain_db = $&gain_db"
+
+* fixture check: the plus gate's common-mode transfer at 100 Hz under the fixture against
+* the step that the real release gave it; meaningful only away from mid-supply, where the
+* plates step by a few hundred millivolts on release
+alter @vsigp[acmag] = 0
+alter @vsign[acmag] = 0
+alter @vbottom[acmag] = 1
+ac lin 1 100 100
+let fixture_transfer = mag(v(xdut.xa1.fgp)/v(inp))
+let fixture_error_pct = 100*abs(fixture_transfer/transfer[0] - 1)
+let release_transfer = transfer[0]
+echo "release_transfer = $&release_transfer"
+echo "fixture_error_pct = $&fixture_error_pct"
 * CPU time of the run, read by CI (scripts/bench_cpu.py)
 rusage totalcputime
 .endc

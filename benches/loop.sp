@@ -31,10 +31,10 @@ rrsts rsts rst 500
 
 * amplifier with probe nodes brought out
 .subckt akagate_probed vdd vss inp inn ref out en rst o1d o1 o2d o2 outd
-xctrl vdd vss en rst rdy pd hold gr pr prb ps psb akagate_ctrl
-xbias vdd vss pd hold gr vbp vfg rdy akagate_bias
-xa1 vdd vss inp o2 ref o1d vbp vfg gr pr prb ps psb psb en o1 akagate_fgbuf
-xa2 vdd vss inn o1 ref o2d vbp vfg gr pr prb ps psb psb en o2 akagate_fgbuf
+xctrl vdd vss en rst rdy pd hold gr pr prb ps psb bal akagate_ctrl
+xbias vdd vss pd hold gr ref vbp vfg rdy akagate_bias
+xa1 vdd vss inp o2 ref o1d vbp vfg gr pr prb ps psb bal en o1 akagate_fgbuf
+xa2 vdd vss inn o1 ref o2d vbp vfg gr pr prb ps psb bal en o2 akagate_fgbuf
 xnet vss o1 o2 p n out ref en akagate_rnet
 xa3 vdd vss p n outd vbp en akagate_diffamp
 cw_o1 o1 vss 60f
@@ -60,8 +60,7 @@ rload out ref 100k
 set num_threads=1
 save all
 let gates = vector(4)
-let held = vector(4)
-let currents = vector(4)
+let transfer = vector(2)
 let margins = vector(7)
 let vx1 = 0
 let ix1 = 0

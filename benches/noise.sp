@@ -50,8 +50,7 @@ set num_threads=1
 save all
 
 let gates = vector(4)
-let held = vector(4)
-let currents = vector(4)
+let transfer = vector(2)
 let resistance = 0
 let rppd_noise_ratio = 0
 

@@ -1,6 +1,8 @@
 akagate supply current awake and in power-down
 * VDD pin current only; the bridge has its own excitation
 * the REF source current (output load included) is printed and added in iq_pd_total_na
+* the output impedance in power-down comes from a 50 mV step at 60 us in series with the
+* load resistor, as the change of V(OUT) over the change of the current into OUT
 
 .include $ROOT/spice/akagate.sp
 
@@ -26,12 +28,13 @@ rrsts rsts rst 500
 xdut vdd 0 inp inn ref out en rst akagate
 
 cload out 0 2p
-rload out ref 100k
+rload out lref 100k
+vstep lref ref pwl(0 0 60u 0 60.01u 0.05)
 
 .control
 set num_threads=1
 save all
-tran 5n 60u 0 100n
+tran 5n 70u 0 100n
 meas tran ivdd_active avg i(vdd) from=11u to=13u
 meas tran ivdd_pd avg i(vdd) from=50u to=60u
 meas tran iref_pd avg i(vref) from=50u to=60u
@@ -41,11 +44,19 @@ let iq_pd_na = -1e9*ivdd_pd
 let iref_pd_na = -1e9*iref_pd
 let iref_active_ua = -1e6*iref_active
 let iq_pd_total_na = 1e9*(abs(ivdd_pd) + abs(iref_pd))
+let vout = v(out) - v(ref)
+let iout = (v(lref) - v(out))/100k
+meas tran vout_before avg vout from=55u to=60u
+meas tran vout_after avg vout from=68u to=70u
+meas tran iout_before avg iout from=55u to=60u
+meas tran iout_after avg iout from=68u to=70u
+let zout_pd_mohm = 1e-6*(vout_after - vout_before)/(iout_after - iout_before)
 echo "iq_active_ua = $&iq_active_ua"
 echo "iq_pd_na = $&iq_pd_na"
 echo "iref_pd_na = $&iref_pd_na"
 echo "iref_active_ua = $&iref_active_ua"
 echo "iq_pd_total_na = $&iq_pd_total_na"
+echo "zout_pd_mohm = $&zout_pd_mohm"
 
 * devices across a voltage at the end of power-down
 .include $ROOT/build/bench/supply_vds.inc

@@ -6,6 +6,7 @@ akagate wake-up from EN and RST with the bridge at +15 mV and -15 mV
 
 .param vsup = {vdd}
 .param half = {vsup/2}
+.param vcm = {half}
 .param vdiff = 0.015
 .param rplus = {10k*(half+vdiff)/(half-vdiff)}
 .param ten = 1u
@@ -17,12 +18,13 @@ vdd vdd 0 {vsup}
 vref refs 0 {half}
 rref refs ref 100
 
-* bridge
-vex ex 0 {vsup}
+* bridge, centred on vcm
+vbottom bottom 0 {vcm-half}
+vex ex bottom {vsup}
 rtp ex inp 10k
-rbp inp 0 {rplus}
+rbp inp bottom {rplus}
 rtn ex inn 10k
-rbn inn 0 10k
+rbn inn bottom 10k
 
 * EN and RST through 500 ohm with 2 ns edges; RST leads EN and drops 0.5 us after it
 * the first run goes on with a 100 ns RST pulse at 14 us and a 100 ns EN-low pulse at 25 us,
@@ -35,20 +37,27 @@ rrsts rsts rst 500
 
 xdut vdd 0 inp inn ref out en rst akagate
 
+* bench mirror: unit device on VBP, for the bias current across the release
+xmirror mirror xdut.vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vmirror mirror 0 {half}
+
 * load
-* vfg_err_mv is how far vfg moved in the 0.5 us before the gates were released
+* vfg_err_mv is how far vfg moved in the 0.5 us before the gates were released, and
+* bias_kick_pct how far the bias current moved in the 3 us after the release; the switch
+* edges of the release couple into VBP for about 50 ns, so the window starts 100 ns after it
 cload out 0 2p
 rload out ref 100k
 
 .control
 set num_threads=1
-save v(out) v(ref) v(inp) v(inn) v(xdut.vfg) v(xdut.gr)
+save v(out) v(ref) v(inp) v(inn) v(xdut.vfg) v(xdut.gr) i(vmirror)
 let wake = vector(2)
 let final = vector(2)
 let input = vector(2)
 let vfgerr = vector(2)
 let drift = vector(2)
 let pulses = vector(2)
+let kick = vector(2)
 
 let k = 0
 while k < 2
@@ -79,6 +88,14 @@ while k < 2
   let input[k] = din
   let vfgerr[k] = vfgrel - vfgbefore
   let drift[k] = (late - early)/1.5u
+  let tsettle = trel + 0.1u
+  let tkick = trel + 3u
+  meas tran ibefore find i(vmirror) at=$&tjust
+  meas tran imax max i(vmirror) from=$&tsettle to=$&tkick
+  meas tran imin min i(vmirror) from=$&tsettle to=$&tkick
+  let up = abs(imax - ibefore)
+  let down = abs(imin - ibefore)
+  let kick[k] = (up + down + abs(up - down))/(2*abs(ibefore))
   if k = 0
     meas tran after_rst avg vo from=23u to=24u
     meas tran after_en avg vo from=35u to=36u
@@ -92,12 +109,14 @@ let gain = (final[0] - final[1])/(input[0] - input[1])
 let gain_db = db(gain)
 let t_wake_us = 1e6*vecmax(wake)
 let vfg_err_mv = 1e3*vecmax(abs(vfgerr))
+let bias_kick_pct = 100*vecmax(kick)
 let drift_uv_per_us = vecmax(abs(drift))
 let out_plus_mv = 1e3*final[0]
 let out_minus_mv = 1e3*final[1]
 echo "gain_db = $&gain_db"
 echo "t_wake_us = $&t_wake_us"
 echo "vfg_err_mv = $&vfg_err_mv"
+echo "bias_kick_pct = $&bias_kick_pct"
 echo "drift_uv_per_us = $&drift_uv_per_us"
 echo "out_plus_mv = $&out_plus_mv"
 let rst_pulse_error_pct = pulses[0]

@@ -33,11 +33,22 @@ module akagate_signal_phase (
 endmodule
 
 (* keep_hierarchy *)
-module akagate_balance_phase (
+module akagate_signal_complement (
   input  logic plates_signal,
+  output logic plates_signal_n
+);
+  assign plates_signal_n = ~plates_signal;
+endmodule
+
+// the balance opens only after psb has fallen, so that both halves of the plate
+// switches already hold the plates on their signals
+(* keep_hierarchy *)
+module akagate_balance_phase (
+  input  logic reset,
+  input  logic plates_signal_n,
   output logic balance
 );
-  assign balance = ~plates_signal;
+  assign balance = reset | plates_signal_n;
 endmodule
 
 module akagate_ctrl (
@@ -50,7 +61,8 @@ module akagate_ctrl (
   output logic pr,
   output logic prb,
   output logic ps,
-  output logic psb
+  output logic psb,
+  output logic bal
 );
   logic reset;
 
@@ -80,9 +92,14 @@ module akagate_ctrl (
     .plates_signal (ps)
   );
 
-  // psb doubles as the balance phase
+  akagate_signal_complement u_complement (
+    .plates_signal   (ps),
+    .plates_signal_n (psb)
+  );
+
   akagate_balance_phase u_balance (
-    .plates_signal (ps),
-    .balance       (psb)
+    .reset           (reset),
+    .plates_signal_n (psb),
+    .balance         (bal)
   );
 endmodule

@@ -4,7 +4,7 @@ import json
 import re
 import sys
 
-PORTS = ["en", "rst", "rdy", "pd", "hold", "gr", "pr", "prb", "ps", "psb"]
+PORTS = ["en", "rst", "rdy", "pd", "hold", "gr", "pr", "prb", "ps", "psb", "bal"]
 
 
 def subckt_pins(library):

@@ -43,7 +43,7 @@ def test_known_answer(tmp_path):
 def test_generated_netlist_of_the_rtl_has_the_ports_and_at_most_ten_cells():
     netlist = ROOT / "build" / "spice" / "akagate_ctrl.sp"
     lines = netlist.read_text().splitlines()
-    assert lines[2] == ".subckt akagate_ctrl VDD VSS en rst rdy pd hold gr pr prb ps psb"
+    assert lines[2] == ".subckt akagate_ctrl VDD VSS en rst rdy pd hold gr pr prb ps psb bal"
     cells = [line for line in lines if line.startswith("x")]
     assert 1 <= len(cells) <= 10
     assert all(line.split()[-1].startswith("sg13g2_") for line in cells)
