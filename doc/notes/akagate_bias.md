@@ -1,25 +1,29 @@
 # akagate_bias design notes
 
-Three parts of the bias cell failed in their first form and were changed before the figures in the report were taken.
+akagate_bias holds a beta-multiplier reference (rppd R1), its start-up injector, the VBP line for the amplifiers' tails and sources, the vfg driver with its boost, and the ready timer. Power-down blocks every branch at the top and clamps every gate line.
 
 ## Start-up
 
-The first start-up sensed the reference with an NMOS pull-down on NG against a PMOS copy of PG, and injected into NG through a 0.5/0.5 PMOS. At the slow corner the injection raised NG until the NG-gated pull-down outran the PMOS copy, so the start-up latched on (NG at 0.45 V instead of 0.31 V, and VR near VSS). The injecting PMOS was made weak (0.15/2). On a VDD ramp at slow the circuit then stayed in its leakage state with PG near VDD - 0.24 V, where the PMOS copy still outweighed an NG-gated pull-down, so the sensing node read "running" and the reference never started. The pull-down is now a stack of four 0.15/20 NMOS gated by PDB (about 0.3 uA at every corner), which does not depend on the reference, against a PMOS copy of four units. The reference starts after PD falls and after a 10 us VDD ramp at tt, slow and fast.
+The injector is a weak PMOS (0.15/2) that feeds NG while a sensing node XB is low. XB is pulled up by a PMOS copy of the reference (MP3, four units of PG) and pulled down by a stack of four 0.15/20 NMOS gated by PDB, about 0.3 uA at every corner. The pull-down does not depend on the reference, so XB stays low until the reference runs, and then rises to within about 7 mV of VDD, which turns the injector off. An NMOS pull-down gated by NG was tried first. At slow its own injection made it outrun the PMOS copy, and the reference latched in a wrong state (NG at 0.45 V instead of 0.31 V). A stronger injector (0.5/0.5) had the same effect. A weaker pull-down, gated by NG again, read "running" in the leakage state of a slow VDD ramp, where the PMOS copy already outweighed it, and the reference never started.
+
+The start-up bench judges the VBP current against a bench copy of the beta-multiplier core (benches/bias_replica.inc), put into its running state by nodesets, so that a reference that settles in a wrong state cannot pass. It also requires the injector to be off. A stuck injector (2u/0.13u with a 2u pull-down stack, the planted fault stuck_injector) settles 86 % high with the injector gate 0.35 V below VDD, and never enters the 10 % window.
 
 ## vfg level
 
-A replica diode with a resistor drop carrying a mirror of the reference gave a level shift proportional to absolute temperature (0.18 V at slow, 0.35 V at fast). No resistor value put vfg in the slow and fast windows together. The shift is now a fixed fraction of the replica gate-source voltage (a Vgs multiplier, VR = VDD - 1.55 |Vgs|), which is nearly flat across corners. The replica must run at the pair current density, because above it the gate-source voltage of the 10 um long device rises with temperature. A 5 um wide replica at twice the density put every corner below its window, and the full 10 um finger restored them.
+Each floating gate settles at vfg + kcm (Vplate - REF) after release, with kcm about 0.665. REF is half the supply, so the lowest gate, at 0.25 V common mode, moves with the supply by kcm. vfg is therefore taken from REF: VR = 0.64 REF from an rppd divider (RTOP 554 um, RBOT 984 um, 0.5 um wide, about 0.8 Mohm), which MDS opens in power-down. The lowest gate then sits near 0.15 V at every supply, 0.154 V to 0.158 V at the fast corner and at 1.08 V and 85 C on both process corners (gain_cm bench, row gate_floor).
 
-## vfg driver
+Sweeps of a forced VR on the whole amplifier (gain_cm bench at 0.25 V and 0.8 V common mode, five corner crossings) gave the window. Its floor is set by temperature more than by process. At 85 C the gain comes within 0.02 dB of its best once the lowest gate is above about 0.15 V (ff, 1.08 V and 1.32 V) or 0.1 V (ss, 1.08 V), while at -40 C a gate near 0 V still gives full gain. At 0.8 V common mode the gain moved by under 0.2 dB up to a vfg of 0.55 V, with the gates near 0.7 V, at every crossing, so the upper end of the window is far off. A gate near 0.155 V at every corner meets the floor with the least margin at ff and 85 C, where the gain is 25.915 dB to 25.92 dB against a best of 25.937 dB. A temperature term that raised vfg when hot would add margin there, but it is not needed for any row and is not built.
 
-The first driver was a five-transistor OTA with a PMOS pass device. Its output cannot rise above the common source of its input pair, which sits below the pass gate level at tt and fast, so the loop lost control. The OTA is now symmetrical, with a PMOS mirror to the output, so the pass gate can swing to VDD. Its tail was also moved from VBP to PG, because VBP takes up to 1 us to come down at slow, and a starved OTA let VFG overshoot by 90 mV.
+The first cut took vfg from a replica gate-source voltage (VDD - 1.55 abs(Vgs)). It rose with VDD by 1 V/V rather than by kcm/2, and at ss, 1.08 V, 85 C it gave 0.197 V, a gate at -4.9 mV and 24.585 dB of gain at 0.25 V common mode (`signoff sim signoff/akagate.toml gain_cm --corner slow --at temp=85 --at vcm=0.25` on that netlist).
+
+## vfg driver and boost
+
+The driver is a symmetrical OTA (MI1 to MI8) driving a PMOS pass device, with a sink MNS from NG and Miller compensation (RZ, CC). It senses its own output VFGD, and a 1 kohm rppd (RISO) isolates it from the VFG port, which carries about 260 pF of gates while reset is held. The port follows VFGD with a time constant of about 0.26 us, common to all four gates, and each gate follows the port through its 4 um reset switch in about 60 ns.
+
+While reset is held, BOOST (the gate-reset phase) adds a 90 um sink (MNSB) and a 16 um tail (MTB). Both boost devices stay wired at their drains and are switched at their gates: MGS1 and MGT1 connect them to NG and PG, and MGS2 and MGT2 hold them off. The first cut switched their drains, so that the large drain-gate capacitances pulled charge out of NG and PG at the release and the bias current fell 28 % for over a microsecond at tt (wake bench, bias_kick_pct 28.8 % at tt and 16.6 % at slow on that netlist). With gate switching the bias current stays within 0.7 % at tt and 2.0 % at slow from 100 ns after the release (row bias_release_kick). The switch edges of the release itself couple into VBP for about 50 ns.
+
+Ending the boost earlier, at a lower threshold of the ready ramp, was tried and not kept. Without the sink boost the pass device's current charges the 260 pF of gates upward until the slow unboosted loop throttles it, and the unboosted sink brings vfg back down at only about 2 mV/us, so vfg moved 5.6 mV in the last 0.5 us before release at tt. Keeping the tail boosted after release instead made the released driver ring at slow.
 
 ## Ready timer
 
-At fast, vfg still moved 5.8 mV in the last 0.5 us before release, because it overshoots after power-up and settles with a tail of about 0.25 us. The timer capacitor went from 16 x 16 um to 19 x 19 um, which delays bias-ready by about 40 % at every corner (at fast the wake bench now releases the gates 1.95 us after EN).
-
-The timer first ended in a weak PMOS latch (0.22/1) that snapped the inverter node. Its snap was where several runs stopped with a time step too small (timestep_failures.md). The timer ramp rises monotonically to VDD, so two plain inverters give a clean edge, and the latch was removed.
-
-## vfg isolation
-
-The gate reset switches of the buffers were widened from 0.5 um to 4 um (reset_repeatability.md). Their resistance had damped the vfg loop, which then rang with the 260 pF of gates at about 0.8 MHz (vfg moved 9.1 mV in the last 0.5 us before release at fast). A 1 kohm rppd (w=2u l=7.7u) now sits between the driver and the VFG port, and the driver senses its own side of it. The port follows the driver with a time constant of about 0.26 us (1 kohm and 260 pF), which is common to all four gates and stores no differential error. Each gate follows the port through its switch in about 60 ns.
+MTC charges CT (19 x 19 um) from PG, and two plain inverters square the ramp into RDY. HOLD (RST or not EN) discharges CT, so every reset lasts the full timer. The timer ends with no latch, because a weak PMOS latch on the inverter node was where several runs stopped with a time step too small (timestep_failures.md).
