@@ -39,9 +39,16 @@ build/spice/akagate_ctrl.sp: build/ctrl/akagate_ctrl.json scripts/ctrl_spice.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
+# a bench that includes its own generated top level passes it on as a netlist
 build/bench/%_nodes.inc build/bench/%_restart.inc: benches/%.sp spice/akagate.sp $(NETLISTS) scripts/fixture_nodes.py
 	mkdir -p build/bench
-	$(PYTHON) scripts/fixture_nodes.py $< spice/akagate.sp $(NETLISTS) build/bench/$*_nodes.inc build/bench/$*_restart.inc
+	$(PYTHON) scripts/fixture_nodes.py $< spice/akagate.sp $(NETLISTS) $(filter build/bench/%_top.inc,$^) build/bench/$*_nodes.inc build/bench/$*_restart.inc
+
+build/bench/loop_nodes.inc build/bench/loop_restart.inc: build/bench/loop_top.inc
+
+build/bench/loop_top.inc: spice/akagate.sp $(NETLISTS) scripts/loop_netlist.py scripts/fixture_nodes.py
+	mkdir -p build/bench
+	$(PYTHON) scripts/loop_netlist.py spice/akagate.sp $(NETLISTS) $@
 
 build/bench/supply_vds.inc: benches/supply.sp spice/akagate.sp $(NETLISTS) scripts/mos_vds.py scripts/fixture_nodes.py
 	mkdir -p build/bench

@@ -83,7 +83,7 @@ make signoff  # every row, corner and planted fault
 | rtl/akagate_ctrl.sv | control logic, synthesised by scripts/synth_ctrl.ys; scripts/ctrl_spice.py types out its transistor-level netlist |
 | spice/akagate.sp | top level, hand-written, with wire-load estimates |
 | benches/ | ngspice decks, one per bench name |
-| scripts/ | generators, and the bench helpers fixture_nodes.py, mos_vds.py and bench_cpu.py |
+| scripts/ | generators, and the bench helpers fixture_nodes.py, loop_netlist.py (the loop bench's probed top level), mos_vds.py and bench_cpu.py |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design review table and design notes |
