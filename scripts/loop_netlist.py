@@ -79,6 +79,8 @@ def probed_top(top_name, top, cells):
     pins, cell = element_nodes(tokens)
     if cell not in cells:
         fail(f"subcircuit {cell} of {BIAS} is not in the netlists")
+    if len(pins) != len(cells[cell]["ports"]):
+        fail(f"{BIAS} has {len(pins)} pins, {cell} has {len(cells[cell]['ports'])}")
     params = [t for t in tokens[1:] if PARAM.match(t)]
     changed[BIAS] = [tokens[0], *pins, DRIVE.lower(), SENSE.lower(), f"{cell}_probed", *params]
 
