@@ -4,7 +4,7 @@
 .subckt akagate VDD VSS INP INN REF OUT EN RST
 
 xctrl VDD VSS EN RST rdy pd hold gr pr prb ps psb akagate_ctrl
-xbias VDD VSS pd hold gr vbp vfg rdy akagate_bias
+xbias VDD VSS pd hold gr REF vbp vfg rdy akagate_bias
 
 * psb is the balance phase as well; each buffer takes its own feedback from its output
 xa1 VDD VSS INP o2 REF o1 vbp vfg gr pr prb ps psb psb EN o1 akagate_fgbuf
