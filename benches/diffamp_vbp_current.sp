@@ -8,7 +8,8 @@ vdd vdd 0 {vsup}
 vpd pd 0 pwl(0 {vsup} 1u {vsup} 1.01u 0)
 vhold hold 0 0
 vboost boost 0 0
-xbias vdd 0 pd hold boost vbp vfg rdy akagate_bias
+vref ref 0 {vsup/2}
+xbias vdd 0 pd hold boost ref vbp vfg rdy akagate_bias
 
 .control
 set num_threads=1
