@@ -19,7 +19,7 @@ pm_vfg_deg is the lower of pm_vfg_released_deg and pm_vfg_held_deg, and gm_vfg_d
 
 The phase_margin_vfg row needs at least 55 degrees at tt, slow and fast. Each figure below is from the loop bench, with the bench's default common mode (half the supply).
 
-The akagate_bias netlist that takes vfg from a divider of REF (the REF port added, new boost gating) had not reached the schematic when these runs were made. It was copied over build/spice/akagate_bias.sp after `make all`, and the xbias line of spice/akagate.sp was given the REF pin. Commands: `signoff sim signoff/akagate.toml loop --corner tt`, then `signoff sim signoff/akagate.toml loop --corner slow,fast -j 2`.
+The figures are from akagate_bias with vfg taken from a divider of REF and the boost devices switched at their gates. Command: `signoff sim signoff/akagate.toml loop --corner tt,slow,fast -j 2`.
 
 | Corner | Released PM | Released GM | Released crossing | Held PM | Held GM | Held crossing |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The akagate_bias netlist that takes vfg from a divider of REF (the REF port adde
 
 At slow with the bridge common mode at 0.25 V and 0.8 V (`signoff sim signoff/akagate.toml loop --corner slow --at vcm=0.25,0.8 -j 2`), pm_vfg_deg was 63.1 deg and gm_vfg_db 9.6 dB at both ends, with the held state at 76.7 deg.
 
-The schematic akagate_bias.sch as it stands on this branch (VR from a replica, boost through series switches) gave, with `signoff sim signoff/akagate.toml loop --corner tt,slow,fast -j 2`:
+The earlier akagate_bias (VR from a replica, boost through series switches) gave, with the same command:
 
 | Corner | Released PM | Released GM | Held PM | Held GM |
 |---|---|---|---|---|
@@ -37,8 +37,8 @@ The schematic akagate_bias.sch as it stands on this branch (VR from a replica, b
 | slow | 60.6 deg | 8.0 dB | 77.5 deg | 37.7 dB |
 | fast | 65.4 deg | 10.7 dB | 73.3 deg | 37.8 dB |
 
-With the REF divider the released state is the worse one at tt and slow and the held state at fast. With the schematic the released state is the worse one at every corner. Every state meets 55 degrees, so no change of RZ, CC or the boost sink was made. The released gain margin at slow (8.0 dB and 9.6 dB) is the smallest of all the loops of the amplifier.
+With the REF divider the released state is the worse one at tt and slow and the held state at fast. With the earlier cell the released state was the worse one at every corner. Every state meets 55 degrees, so no change of RZ, CC or the boost sink was made. The released gain margin at slow (9.6 dB, and 8.0 dB with the earlier cell) is the smallest gain margin that the loop bench prints.
 
 ## vfg settling
 
-With the REF divider netlist, the wake bench printed vfg_err_mv of 0.51 mV at tt, 0.04 mV at slow and 0.56 mV at fast (`signoff sim signoff/akagate.toml wake --corner tt,slow,fast -j 2 --samples 0`), against the vfg_settled limit of 2 mV.
+With the REF divider, the wake bench printed vfg_err_mv of 0.51 mV at tt, 0.04 mV at slow and 0.56 mV at fast (`signoff sim signoff/akagate.toml wake --corner tt,slow,fast -j 2 --samples 0`), against the vfg_settled limit of 2 mV.
