@@ -20,10 +20,12 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - Gate tunnelling (54 pA at tt, 262 pA at fast for a 10/10 PMOS) through a 1 Tohm
        bench resistor puts the small-signal benches tens of volts off bias.
      - high
-     - The fixture feeds each gate a bench current equal to its gate current at the
-       post-reset voltage, measured in a first operating point with the gate pinned.
-     - gain, gain_cm, cmrr, loop and noise print ``gate_err_mv``; row
-       ``fixture_gate_error`` (at most 2 mV) on the gain bench at every corner.
+     - The DC level of each held gate is pinned through a 1e12 H inductor and 1 ohm,
+       which carries the gate current and is open above 1 Hz; the 1 Tohm resistor holds
+       the gate in AC. No bench current source is needed.
+     - Own row ``fixture_transfer``: the plus gate's common-mode transfer under the
+       fixture against the gate step of the real release, at most 2 % at 0.25 V and
+       0.8 V common mode at every corner.
    * - R2
      - Shot noise of the gate current integrates on the floating gates and threatens
        the 20 uV noise row.
@@ -76,7 +78,7 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - medium
      - The fixture holds each gate at the voltage that a real reset left on it in the
        same run, with no assumed kcm.
-     - ``gate_err_mv`` of R1.
+     - Row ``fixture_transfer`` of R1.
    * - R10
      - Gate tunnelling of devices held on in power-down eats the 200 nA budget.
      - medium
@@ -133,10 +135,9 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - At 1.32 V and 0.25 V common mode the gates go below VSS and leak through their
        reset switches.
      - high
-     - vfg follows a replica gate-source voltage and rises with VDD (0.22 V slow, 0.45 V
-       fast), so the lowest gate stays above VSS.
-     - Own row ``drift_common_mode`` at fast with the input common mode at 0.25 V and
-       0.8 V.
+     - vfg is 0.64 REF (see D1), so the lowest gate stays near 0.155 V.
+     - Own rows ``drift_common_mode`` at fast with the input common mode at 0.25 V and
+       0.8 V, and ``gate_floor``.
    * - S4
      - A short RST or EN-low pulse gives a partial reset that stores signal as offset.
      - high
@@ -146,3 +147,71 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
        are now 4 um (``doc/notes/reset_repeatability.md``).
      - Own rows ``short_rst_pulse`` and ``short_en_pulse`` (every corner) and
        ``short_rst_pulse_mismatch``, ``short_en_pulse_mismatch`` (slow, 10 samples).
+   * - D1
+     - At ss, 1.08 V, 85 C and 0.25 V common mode vfg fell to 0.197 V, a gate sat at
+       -4.9 mV and the gain was 24.585 dB (25.644 dB at ff, 1.08 V, 85 C), because vfg
+       rose with VDD by 1 V/V instead of by kcm/2 (``gain_cm`` bench at that crossing).
+     - high
+     - vfg is 0.64 REF from an rppd divider opened in power-down, so the lowest gate sits
+       near 0.155 V at every supply and temperature (``doc/notes/akagate_bias.md``).
+     - Own rows ``gain_hot_low_supply``, ``gain_cm_hot_low_supply``,
+       ``gate_floor_hot_low_supply``, ``drift_hot_low_supply`` (slow and fast process
+       at 1.08 V, 85 C), ``gain_fast_common_mode`` and ``gate_floor``.
+   * - D2
+     - The start-up row judged each run against its own final value, so a stuck
+       injector passed (2.70 us) and a run that never started gave -1 us.
+     - high
+     - The bias current is judged against a bench copy of the beta-multiplier core, the
+       injector must be off, a run that never gets there reports its whole length; RST
+       is held, and an EN toggle, a 100 us ramp of the whole amplifier and a 1 ms ramp
+       of akagate_bias alone are added.
+     - Rows ``bias_start_up``, ``bias_current``, ``injector_off`` and their
+       ``_slow_ramp`` rows; planted fault ``stuck_injector`` (t_start 20 us, current
+       86 % high at tt).
+   * - D3
+     - BOOST switched the drains of the 90 um vfg sink and the 16 um tail, which pulled
+       charge out of NG and PG at the release: the bias current fell 28.8 % at tt and
+       16.6 % at slow (wake bench, ``bias_kick_pct``).
+     - medium-high
+     - The boost devices are switched at their gates (0.7 % at tt, 2.0 % at slow). An
+       earlier end of the boost on the ready ramp left vfg moving 5.6 mV before release
+       and was not kept. A reset timed from EN toward the 2 us stretch reached 3.82 us
+       and broke the short RST pulse row (``doc/notes/wake_runs.md``).
+     - Own row ``bias_release_kick`` (at most 5 %, from 100 ns after the release).
+   * - D4
+     - The fixture row compared a pinned gate with its own pin, so it could not fail.
+     - medium
+     - Replaced by the transfer check of R1; the bench current sources were removed.
+     - Row ``fixture_transfer``: 0.06 % at slow, 0.25 V; 2.8 % with the fixture
+       resistor lowered to 1e8 ohm in a copy of the bench.
+   * - D5
+     - The difference stage has three gain stages where the specification names a plain
+       two-stage.
+     - medium
+     - Kept. The best two-stage tried (wide-swing cascode mirror, twice the output
+       current) has a gain error of -0.52 % at fast against 0.3 % budgeted for the
+       stage, and 57.1 degrees of margin at fast against 65.3 degrees
+       (``doc/notes/akagate_diffamp.md``, ``make diffamp-two-stage``).
+     - Rows ``gain_1k``, ``function`` and ``phase_margin_a3``.
+   * - D6
+     - OUT is about 1 Mohm to REF in power-down, not high impedance.
+     - medium
+     - Stated in the README's ports table; the supply bench prints it.
+     - Own row ``output_impedance_power_down`` (at least 0.5 Mohm, fast): 0.97 Mohm.
+   * - D7
+     - Wake-up under mismatch reached 8.92 us at slow; active current at fast was not
+       printed; the loop bench copied the top level; no common-mode parameter or gain
+       margin; the balance opened with the PMOS plate switches.
+     - medium
+     - Own row on the slow wake under mismatch; the loop bench includes a probed copy
+       typed out from the top level by ``scripts/loop_netlist.py``; vcm on wake and
+       loop; gain margins printed; the balance is its own phase (reset or psb), after
+       psb.
+     - Rows ``wake_up_mismatch`` (slow, 10 samples), ``phase_margin_*``; supply bench at
+       fast prints ``iq_active_ua``.
+   * - D8
+     - The vfg driver's stability was not shown.
+     - medium
+     - Its loop is broken at the sense wire of MI2 in the probed copy of the bias cell,
+       with reset held and released (``doc/notes/vfg_driver_loop.md``).
+     - Row ``phase_margin_vfg`` at every corner.
