@@ -1,6 +1,6 @@
 # Small-signal operating point at the slow corner
 
-The gain, cmrr, noise and loop benches wake the amplifier for real, read the gate voltages that the reset left, and then solve an operating point with each floating gate held by the fixture (1 Tohm to its post-reset voltage, a bench current equal to its gate current, and a 1e12 H inductor that pins the DC level). At tt and fast this worked. At slow (-40 C, 1.08 V) ngspice found no operating point: the direct Newton solve returned NaN at a pinned gate, dynamic and true gmin stepping stopped near 1.2e-7 S, and source stepping stopped below 1 % of the supplies. ngspice then fell back on its transient operating point, which starts from the t = 0 values of the PWL sources (EN low) and does not see the inductor pins, so the gain bench printed -418 dB with a gate error of 219 mV.
+The gain, cmrr, noise and loop benches wake the amplifier for real, read the gate voltages that the reset left, and then solve an operating point with each floating gate held by the fixture (1 Tohm to its post-reset voltage, and a 1e12 H inductor in series with 1 ohm that pins the DC level and carries the gate current). Without the steps below, at slow (-40 C, 1.08 V) ngspice found no operating point: the direct Newton solve returned NaN at a pinned gate, dynamic and true gmin stepping stopped near 1.2e-7 S, and source stepping stopped below 1 % of the supplies. ngspice then fell back on its transient operating point, which starts from the t = 0 values of the PWL sources (EN low) and does not see the inductor pins, so the gain bench printed -418 dB.
 
 ## Cause
 
@@ -14,4 +14,4 @@ Two things made the point hard to find. At DC each buffer is open loop, because 
 - The pin resistor in series with each inductor is 1 ohm throughout. With 1e15 ohm the node between them was all but floating. During the wake the inductor keeps its initial current, that of a gate held at VSS in power-down (a few fA), because 1 V across 1e12 H changes it by 1e-17 A in 10 us.
 - The fixture resistors are 1e15 ohm during the real wake and 1e12 ohm after the restart. With 1e12 ohm to 0 V the real wake of one cmrr mismatch sample stopped with a time step too small at release.
 
-The fixture's gate error against the real reset is below 1 uV at tt, slow and fast (gain bench, `signoff sim signoff/akagate.toml gain --corner CORNER`).
+The small-signal analyses start from one operating point solved after the restart (fixture_hold.inc). Without it, the first AC analysis solved its own point from the nodesets and, at slow with 0.8 V common mode, fell back on the transient point and gave -438 dB. The fixture's common-mode transfer agrees with the gate step of the real release within 0.4 % at 0.25 V and 0.8 V common mode at every corner (gain_cm bench, row fixture_transfer).
