@@ -158,7 +158,7 @@ C {sg13g2_pr/rppd.sym} 4580 -180 3 0 {name=RISO w=2u l=7.7u model=rppd body=VSS 
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -400 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/cap_cmim.sym} 5570 130 0 0 {name=CT model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5570 130 0 0 {name=CT model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5690 100 0 0 {name=MCH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -234,7 +234,7 @@ T {pass gate clamp} 4330 138 0 0 0.2 0.2 {}
 T {holds vfg at vss} 5320 -62 0 0 0.2 0.2 {}
 T {isolates 260 pF of gates, damps the loop} 4550 -162 0 0 0.2 0.2 {}
 T {timer current from the reference} 5600 -362 0 0 0.2 0.2 {}
-T {ready delay for vfg settling at fast} 5450 170 0 0 0.2 0.2 {}
+T {ready delay for vfg settling at fast, 1.08 v} 5450 170 0 0 0.2 0.2 {}
 T {clears timer} 5740 138 0 0 0.2 0.2 {}
 T {clears timer} 5880 138 0 0 0.2 0.2 {}
 T {first inverter, no latch: ramp is monotonic} 5910 -470 0 0 0.2 0.2 {}
