@@ -1,6 +1,6 @@
 # Corner crossings
 
-CI judges Akagate at the locked corners tt, slow and fast. The specification's supply and temperature ranges, and the passives' corners that move independently of the transistors', also allow the four crossings below. Each block's shortest bench was run once at each crossing, outside CI, on the schematic netlists with nominal devices (`--samples 0`). Every run was made on commit 32fe0c3 after `make all`.
+CI judges Akagate at the locked corners tt, slow and fast. The specification's supply and temperature ranges, and the passives' corners that move independently of the transistors', also allow the four crossings below. Each block's shortest bench was run once at each crossing, outside CI, on the schematic netlists with nominal devices (`--samples 0`). The wake runs were made after the ready timer was lengthened (see the wake section), and the others before it, on netlists that are otherwise the same.
 
 | Crossing | Devices | VDD | Temperature | res, cap, hbt |
 |---|---|---|---|---|
@@ -116,13 +116,13 @@ These figures cover akagate_ctrl and the whole amplifier through a wake.
 | Figure | Row | Limit | A | B | C | D |
 |---|---|---|---|---|---|---|
 | wake.gain_db | function | 25.7 dB to 26.3 dB | 25.941 | 25.945 | 25.955 | 25.949 |
-| wake.t_wake_us | wake_up | at most 10 us | 3.61 | 5.81 | 5.57 | 5.01 |
-| wake.vfg_err_mv | vfg_settled | at most 2 mV | 3.59, missed | 1.71 | 0.13 | 0.27 |
-| wake.rst_pulse_error_pct | short_rst_pulse | at most 0.1 % | 0.0006 | 0.0001 | 0.0002 | 0.0003 |
-| wake.en_pulse_error_pct | short_en_pulse | at most 0.1 % | 0 | 0.0002 | 0.0002 | 0.0001 |
-| wake.bias_kick_pct | bias_release_kick | at most 5 % | 0.43 | 1.34 | 2.32 | 2.38 |
+| wake.t_wake_us | wake_up | at most 10 us | 3.88 | 6.24 | 5.96 | 5.48 |
+| wake.vfg_err_mv | vfg_settled | at most 2 mV | 1.36 | 0.87 | 0.04 | 0.03 |
+| wake.rst_pulse_error_pct | short_rst_pulse | at most 0.1 % | 0.0006 | 0.0002 | 0.0002 | 0.0002 |
+| wake.en_pulse_error_pct | short_en_pulse | at most 0.1 % | 0.0002 | 0 | 0.0002 | 0.0001 |
+| wake.bias_kick_pct | bias_release_kick | at most 5 % | 0.45 | 1.33 | 2.32 | 2.36 |
 
-At A, vfg_settled is missed with 3.59 mV against a limit of 2 mV. vfg was still falling when the gates were released, 1.72 us after EN (from 354.4 mV 0.5 us before release to 350.8 mV). At the fast corner on the same revision the gates are released 1.96 us after EN and vfg moves 0.56 mV (`signoff sim signoff/akagate.toml wake --corner fast --samples 0 -j 1`). The wake gain at A is still within its row, and no circuit was changed. B is within the limit, with 0.29 mV to spare.
+These wake figures are from the ready timer with its 21 x 21 um capacitor. With the first timer (19 x 19 um), A missed vfg_settled with 3.59 mV against 2 mV: the gates were released 1.72 us after EN while vfg was still falling from 354.4 mV to 350.8 mV. The timer was lengthened for this case (akagate_bias.md), and the case is kept as the own row vfg_settled_low_supply (fast corner at 1.08 V). The other benches of this note do not depend on the timer and were not run again.
 
 The wake-up time exceeds the 2 us stretch goal (wake_up_stretch, judged at tt only) at every crossing, as it does at tt.
 
