@@ -15,9 +15,12 @@ BENCHFILES := $(FIXTURE_BENCHES:%=build/bench/%_nodes.inc) $(FIXTURE_BENCHES:%=b
 BENCHES := wake gain gain_cm cmrr drift loop noise supply startup
 CORNER ?= tt
 
-.PHONY: all netlists benchfiles test signoff $(BENCHES) clean
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-all: netlists benchfiles
+.PHONY: all netlists benchfiles layout layout-png test signoff $(BENCHES) clean
+
+all: netlists benchfiles layout
 
 netlists: $(NETLISTS)
 
@@ -46,6 +49,19 @@ build/bench/%_nodes.inc build/bench/%_restart.inc: benches/%.sp spice/akagate.sp
 build/bench/supply_vds.inc: benches/supply.sp spice/akagate.sp $(NETLISTS) scripts/mos_vds.py scripts/fixture_nodes.py
 	mkdir -p build/bench
 	$(PYTHON) scripts/mos_vds.py $< spice/akagate.sp $(NETLISTS) $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
+# Magic leaves EXTBlock out of its GDS, so the rppd marker is added afterwards
+layout: build/gds/akagate_fgbuf.gds
+
+build/gds/akagate_fgbuf.gds: layout/akagate_fgbuf.tcl scripts/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/akagate_fgbuf.tcl < /dev/null > magic.log 2>&1
+	grep -q "^m3 clashes: 0$$" build/layout/magic.log
+	$(PYTHON_EXE) scripts/extblock.py build/layout/akagate_fgbuf.gds $@
+
+layout-png: build/gds/akagate_fgbuf.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/akagate_fgbuf_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -189,27 +189,27 @@ C {lab_pin.sym} 1780 750 0 0 {name=l90 lab=PSB}
 C {lab_pin.sym} 1820 780 0 1 {name=l91 lab=XC}
 C {lab_pin.sym} 1820 750 0 1 {name=l92 lab=VDD}
 T {twice nmos width} 1840 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1100 0 0 {name=CS model=cap_cmim w=163.2u l=163.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1100 0 0 {name=CS[19:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1070 0 1 {name=l93 lab=FGP}
 C {lab_pin.sym} 200 1130 0 1 {name=l94 lab=XS}
 T {cs 40p for noise} 220 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=CBP model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=CBP[9:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1070 0 1 {name=l95 lab=FGP}
 C {lab_pin.sym} 500 1130 0 1 {name=l96 lab=REF}
 T {cb half of cs} 520 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1100 0 0 {name=CA model=cap_cmim w=126.4u l=126.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1100 0 0 {name=CA[11:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1070 0 1 {name=l97 lab=FGN}
 C {lab_pin.sym} 800 1130 0 1 {name=l98 lab=XA}
 T {ca 0.6 cs} 820 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1100 0 0 {name=CC model=cap_cmim w=103.2u l=103.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1100 0 0 {name=CC[7:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1070 0 1 {name=l99 lab=FGN}
 C {lab_pin.sym} 1100 1130 0 1 {name=l100 lab=XC}
 T {cc 0.4 cs} 1120 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CBN model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CBN[9:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1070 0 1 {name=l101 lab=FGN}
 C {lab_pin.sym} 1400 1130 0 1 {name=l102 lab=REF}
 T {cb half of cs} 1420 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CM model=cap_cmim w=44.67u l=44.67u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CM[2:0] model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 1 {name=l103 lab=MIL}
 C {lab_pin.sym} 1700 1130 0 1 {name=l104 lab=X}
 T {miller 3p} 1720 1140 0 0 0.2 0.2 {}
