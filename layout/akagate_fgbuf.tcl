@@ -43,11 +43,9 @@ proc place {name gen x y args} {
 
 # tracks
 set tracks {REF XS XA XC VSS FGP FGN VDD INS FB OTHER PR PRB PS PSB GR VFG
-    CS X DIODE SRCP SRCN BAL PDB FOOT OUT MIL VBP}
+    BAL PDB VBP CS SRCP SRCN FOOT MIL OUT DIODE X}
 set track_pitch 1.5
 set track_bottom 86.0
-set track_left 0.0
-set track_right 401.0
 set ntracks [llength $tracks]
 set i 0
 foreach net $tracks {
@@ -56,8 +54,20 @@ foreach net $tracks {
 }
 set track_top $track_y(REF)
 
+# each track runs only as far as its own stubs
+proc reach {net x} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) a b
+        set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
 proc stub {net x y0} {
     global track_y
+    reach $net $x
     set yt $track_y($net)
     m3 $net [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$yt + 0.3}]
     sq via3 $x $yt 0.15
@@ -136,13 +146,13 @@ proc pair {x y} {
     set order {A B B A B A A B B A}
     set ph [expr {$l / 2.0 - 0.06}]
 
-    # common source bar and the two drain bars
+    # common source bar to the right, the two drain bars to the left
     set sy [expr {$y + $h - 0.5}]
     set xy [expr {$y - 1.5}]
     set ny [expr {$y - 3.5}]
-    rect m2 [expr {$x - $xo - 1.6}] [expr {$sy - 0.3}] [expr {$x + $xo + 0.3}] [expr {$sy + 0.3}]
-    rect m2 [expr {$x - $xo}] [expr {$xy - 0.3}] [expr {$x + $xo + 1.6}] [expr {$xy + 0.3}]
-    rect m2 [expr {$x - $xo}] [expr {$ny - 0.3}] [expr {$x + $xo + 2.6}] [expr {$ny + 0.3}]
+    rect m2 [expr {$x - $xo - 0.3}] [expr {$sy - 0.3}] [expr {$x + $xo + 1.6}] [expr {$sy + 0.3}]
+    rect m2 [expr {$x - $xo - 1.6}] [expr {$xy - 0.3}] [expr {$x + $xo}] [expr {$xy + 0.3}]
+    rect m2 [expr {$x - $xo - 2.6}] [expr {$ny - 0.3}] [expr {$x + $xo}] [expr {$ny + 0.3}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x - $xo + $k * $p}]
         if {$k % 2 == 1 || $k == 0 || $k == $nf} {
@@ -156,9 +166,9 @@ proc pair {x y} {
             }
         }
     }
-    m2stub CS [expr {$x - $xo - 1.4}] $sy
-    m2stub X [expr {$x + $xo + 1.4}] $xy
-    m2stub DIODE [expr {$x + $xo + 2.4}] $ny
+    m2stub CS [expr {$x + $xo + 1.4}] $sy
+    m2stub X [expr {$x - $xo - 1.4}] $xy
+    m2stub DIODE [expr {$x - $xo - 2.4}] $ny
 
     # gates: A fingers from the top contacts, B fingers from the bottom ones
     set gt [expr {$y + $h + 0.22}]
@@ -193,7 +203,6 @@ proc pair {x y} {
     }
 
     ringtie CS [expr {$x - $xo - 0.59}] [expr {$y + $h + 0.51}]
-    return [expr {$xo + 2.9}]
 }
 
 # rppd resistor, w = 1 um
@@ -274,6 +283,7 @@ for {set c 0} {$c < $ncol} {incr c} {
         set xs [expr {$xc + $strap_dx($net)}]
         rect m4 [expr {$xs - 1.0}] [expr {$below - 0.5}] [expr {$xs + 1.0}] [expr {$ylast + 10.0}]
         m3 $net [expr {$xs - 0.5}] [expr {$track_y($net) - 0.3}] [expr {$xs + 0.5}] [expr {$below + 0.5}]
+        reach $net $xs
         sq via3 $xs $below 0.3
         sq via3 $xs $track_y($net) 0.15
     }
@@ -283,6 +293,7 @@ for {set c 0} {$c < $ncol} {incr c} {
         set xs [expr {$xc + $strap_dx($net)}]
         rect m7 [expr {$xs - 1.0}] [expr {$track_y($net) - 1.0}] [expr {$xs + 1.0}] [expr {$ylast + 5.0}]
         drop $xs $track_y($net)
+        reach $net $xs
     }
 
     # dummy band to REF
@@ -321,28 +332,63 @@ foreach {cx cy sx sy} [list [expr {$ul + 2.6}] [expr {$vb + 2.6}] 1 1 \
     sq via5 $cx $cy 0.45
 }
 
-# tracks on metal4, each labelled at its left end; ports in the schematic's order
-set ports {VDD VSS INS OTHER REF OUT VBP VFG GR PR PRB PS PSB BAL PDB FB}
-foreach net $tracks {
-    set yt $track_y($net)
-    rect m4 $track_left [expr {$yt - 0.3}] $track_right [expr {$yt + 0.3}]
-    box values [q [expr {$track_left + 0.1}]] [q [expr {$yt - 0.2}]] [q [expr {$track_left + 0.5}]] [q [expr {$yt + 0.2}]]
-    label $net center m4
-    set index [lsearch $ports $net]
-    if {$index >= 0} {
-        port make [expr {$index + 1}]
-    }
-}
-
-# transistor row
+# transistor row: second stage at the left, above the miller cap
 set yrow 76.0
-set x 76.0
+set x 2.0
 proc next {width} {
     global x
     set x [expr {$x + $width}]
 }
-# the extra gap keeps the REF stub clear of the XC strap above
-foreach {plate sigsrc extra} {XS INS 1.0 XA FB 0.0 XC OTHER 0.0} {
+next 22.6
+mos MSRC sg13_lv_pmos $x $yrow 2 1 30 OUT VBP VDD VDD
+set x_src $x
+next 22.6
+next 1.2
+next 6.66
+mos MOUT sg13_lv_nmos $x $yrow 9 2 4 OUT X FOOT VSS
+set x_out $x
+next 6.66
+next 1.2
+next 2.42
+mos MFOOT sg13_lv_nmos $x $yrow 10 0.13 2 FOOT PDB VSS VSS
+next 2.42
+next 1.2
+next 2.2
+mos MBAL sg13_lv_nmos $x $yrow 1 0.13 1 X BAL DIODE VSS
+next 2.2
+next 1.2
+next 10.66
+mos MLOADP sg13_lv_nmos $x $yrow 8 4 4 X DIODE SRCP VSS
+set x_loadp $x
+next 10.66
+next 1.2
+next 10.66
+mos MLOADN sg13_lv_nmos $x $yrow 8 4 4 DIODE DIODE SRCN VSS
+set x_loadn $x
+next 10.66
+next 1.2
+next 40.0
+pair $x $yrow
+next 40.0
+next 1.5
+next 8.8
+mos MTAIL sg13_lv_pmos $x $yrow 2 1 10 CS VBP VDD VDD
+next 8.8
+next 1.2
+next 2.2
+mos MRSTP sg13_lv_nmos $x $yrow 4 0.13 1 FGP GR VFG VSS
+next 2.2
+next 1.2
+next 2.2
+mos MRSTN sg13_lv_nmos $x $yrow 4 0.13 1 FGN GR VFG VSS
+next 2.2
+set row_end $x
+
+# plate switches below the right half of the row
+set ylow 34.0
+# the gap puts the plate stubs between the plate straps of the array
+set x [expr {$row_end + 4.5}]
+foreach {plate sigsrc} {XS INS XA FB XC OTHER} {
     foreach {src} [list REF $sigsrc] {
         if {$src eq "REF"} {
             set gn PR
@@ -351,74 +397,56 @@ foreach {plate sigsrc extra} {XS INS 1.0 XA FB 0.0 XC OTHER 0.0} {
             set gn PS
             set gp PSB
         }
-        set hw 2.92
-        next $hw
-        mos MN${plate}$src sg13_lv_nmos $x $yrow 5 0.13 4 $plate $gn $src VSS
-        next [expr {$hw + 1.2}]
-        set hw 3.94
-        next $hw
-        mos MP${plate}$src sg13_lv_pmos $x $yrow 5 0.13 8 $plate $gp $src VDD
-        next [expr {$hw + 1.2}]
+        next 2.92
+        mos MN${plate}$src sg13_lv_nmos $x $ylow 5 0.13 4 $plate $gn $src VSS
+        next [expr {2.92 + 1.2}]
+        next 3.94
+        mos MP${plate}$src sg13_lv_pmos $x $ylow 5 0.13 8 $plate $gp $src VDD
+        next [expr {3.94 + 1.2}]
     }
-    next $extra
 }
-next 2.2
-mos MRSTP sg13_lv_nmos $x $yrow 4 0.13 1 FGP GR VFG VSS
-next 4.4
-mos MRSTN sg13_lv_nmos $x $yrow 4 0.13 1 FGN GR VFG VSS
-next 3.4
-next 40.1
-pair $x $yrow
-next 41.5
-next 8.8
-mos MTAIL sg13_lv_pmos $x $yrow 2 1 10 CS VBP VDD VDD
-next 10.0
-next 10.66
-mos MLOADP sg13_lv_nmos $x $yrow 8 4 4 X DIODE SRCP VSS
-next 21.8
-mos MLOADN sg13_lv_nmos $x $yrow 8 4 4 DIODE DIODE SRCN VSS
-next 11.86
-next 2.2
-mos MBAL sg13_lv_nmos $x $yrow 1 0.13 1 X BAL DIODE VSS
-next 3.4
-next 6.66
-mos MOUT sg13_lv_nmos $x $yrow 9 2 4 OUT X FOOT VSS
-next 7.86
-next 2.42
-mos MFOOT sg13_lv_nmos $x $yrow 10 0.13 2 FOOT PDB VSS VSS
-next 3.62
-next 22.6
-mos MSRC sg13_lv_pmos $x $yrow 2 1 30 OUT VBP VDD VDD
-set row_end [expr {$x + 22.6}]
+set switch_end $x
 
-# resistors and miller cap below the row
-set ylow 34.0
-set x 3.0
-rppd RDEGP $x $ylow 38 SRCP VSS
-set x 9.0
-rppd RDEGN $x $ylow 38 SRCN VSS
-set x 15.0
-rppd RZ $x $ylow 60 OUT MIL
-set cm 25.77
+# miller cap under the second stage, resistors beside it
+set cm 33.0
 set cmp [expr {$cm + 2.25}]
-set xm [expr {22.0 + $cm / 2.0 + 0.6}]
+set xm [expr {2.0 + $cm / 2.0 + 0.6}]
 rect m4 [expr {$xm - 12.0}] [expr {$ylow - 1.0}] [expr {$xm + 2 * $cmp + 3.0}] [expr {$ylow + 1.0}]
-rect m7 [expr {$xm - 1.0}] [expr {$ylow - 1.0}] [expr {$xm + 2 * $cmp + 1.0}] [expr {$ylow + 1.0}]
+rect m7 [expr {$xm - 1.0}] [expr {$ylow - 1.0}] [expr {$xm + 2 * $cmp + $cm / 2.0 + 4.5}] [expr {$ylow + 1.0}]
 for {set k 0} {$k < 3} {incr k} {
     set xk [expr {$xm + $k * $cmp}]
     mim $xk $ylow $cm
     sq via4 $xk $ylow 0.6
     sq via6 $xk $ylow 0.95
 }
-set xd [expr {$xm - 16.0}]
-rect m7 [expr {$xd - 1.0}] [expr {$ylow - 1.0}] $xm [expr {$ylow + 1.0}]
+set xd [expr {$xm + 2 * $cmp + $cm / 2.0 + 3.5}]
 drop $xd $ylow
 m3 MIL [expr {$xd - 0.15}] [expr {$ylow - 0.15}] [expr {$xd + 0.15}] [expr {$ylow + 0.15}]
 sq via3 $xd $ylow 0.15
 stub MIL $xd $ylow
-m3 X [expr {$xm - 11.65}] [expr {$ylow - 0.15}] [expr {$xm - 11.35}] [expr {$ylow + 0.15}]
-sq via3 [expr {$xm - 11.5}] $ylow 0.15
-stub X [expr {$xm - 11.5}] $ylow
+set xx [expr {$xm + 2 * $cmp + 1.5}]
+m3 X [expr {$xx - 0.15}] [expr {$ylow - 0.15}] [expr {$xx + 0.15}] [expr {$ylow + 0.15}]
+sq via3 $xx $ylow 0.15
+stub X $xx $ylow
+rppd RZ [expr {$xd + 4.5}] $ylow 60 OUT MIL
+rppd RDEGP [expr {$xd + 14.0}] $ylow 38 SRCP VSS
+rppd RDEGN [expr {$xd + 23.0}] $ylow 38 SRCN VSS
+
+# tracks on metal4, each labelled at its left end; ports in the schematic's order
+set ports {VDD VSS INS OTHER REF OUT VBP VFG GR PR PRB PS PSB BAL PDB FB}
+foreach net $tracks {
+    set yt $track_y($net)
+    lassign $span($net) a b
+    set a [expr {$a - 1.0}]
+    set b [expr {$b + 1.0}]
+    rect m4 $a [expr {$yt - 0.3}] $b [expr {$yt + 0.3}]
+    box values [q [expr {$a + 0.1}]] [q [expr {$yt - 0.2}]] [q [expr {$a + 0.5}]] [q [expr {$yt + 0.2}]]
+    label $net center m4
+    set index [lsearch $ports $net]
+    if {$index >= 0} {
+        port make [expr {$index + 1}]
+    }
+}
 
 # m3 shapes of different nets must not touch or come closer than 0.25 um
 set errors 0
@@ -435,7 +463,7 @@ for {set i 0} {$i < $n} {incr i} {
     }
 }
 puts "m3 clashes: $errors"
-puts "row ends at $row_end, array from [q $ul] to [q $ur], top at [q $vt]"
+puts "row ends at [q $row_end], switches end at [q $switch_end], array from [q $ul] to [q $ur], top at [q $vt]"
 
 writeall force
 gds write akagate_fgbuf.gds

@@ -209,7 +209,7 @@ C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CBN[9:0] model=cap_cmim w=36.45u 
 C {lab_pin.sym} 1400 1070 0 1 {name=l101 lab=FGN}
 C {lab_pin.sym} 1400 1130 0 1 {name=l102 lab=REF}
 T {cb half of cs} 1420 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CM[2:0] model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CM[2:0] model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 1 {name=l103 lab=MIL}
 C {lab_pin.sym} 1700 1130 0 1 {name=l104 lab=X}
 T {miller 3p} 1720 1140 0 0 0.2 0.2 {}
