@@ -212,7 +212,7 @@ T {cb half of cs} 1420 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CM[2:0] model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 1 {name=l103 lab=MIL}
 C {lab_pin.sym} 1700 1130 0 1 {name=l104 lab=X}
-T {miller 3p} 1720 1140 0 0 0.2 0.2 {}
+T {miller 4.9p} 1720 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 1100 0 0 {name=RZ w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1070 0 1 {name=l105 lab=OUT}
 C {lab_pin.sym} 2000 1130 0 1 {name=l106 lab=MIL}

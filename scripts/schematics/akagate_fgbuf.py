@@ -1,16 +1,12 @@
 """Type out xschem/akagate_fgbuf.sch from the device list below."""
 import sys
 
-def side(cpf):
-    a = (-1.6e-4 + (1.6e-4**2 + 4*1.5e-3*cpf)**0.5) / (2*1.5e-3)
-    return round(a, 2)
-
 P = dict(
     pair_w=100, pair_l=3, pair_ng=10,
     mir_w=32, mir_l=4, mir_ng=4,
     m2_w=36, m2_l=2, m2_ng=4,
     sw_w=20, sw_l=0.13, sw_ng=2,
-    cc_pf=3.0, rz_l=60,
+    cm_units=3, cm_side=33, rz_l=60,
     tgn_w=20, tgn_ng=4, tgp_w=40, tgp_ng=8,
     gr_w=4, bal_w=1, deg_l=38,
 )
@@ -57,12 +53,14 @@ for plate, far, gn, gp in tg:
     n('MN' + tag, 'X' + plate, gn, far, 'VSS', P['tgn_w'], 0.13, P['tgn_ng'], 'about 3k at ref, slow')
     p('MP' + tag, 'X' + plate, gp, far, 'VDD', P['tgp_w'], 0.13, P['tgp_ng'], 'twice nmos width')
 
-caps = [('CS', 'FGP', 'XS', 40, 'cs 40p for noise'),
-        ('CBP', 'FGP', 'REF', 20, 'cb half of cs'),
-        ('CA', 'FGN', 'XA', 24, 'ca 0.6 cs'),
-        ('CC', 'FGN', 'XC', 16, 'cc 0.4 cs'),
-        ('CBN', 'FGN', 'REF', 20, 'cb half of cs'),
-        ('CM', 'MIL', 'X', P['cc_pf'], 'miller 3p')]
+# repeated 2 pF units, as drawn; m= would give the copies one mismatch draw
+unit = 36.45
+caps = [('CS', 'FGP', 'XS', 20, unit, 'cs 40p for noise'),
+        ('CBP', 'FGP', 'REF', 10, unit, 'cb half of cs'),
+        ('CA', 'FGN', 'XA', 12, unit, 'ca 0.6 cs'),
+        ('CC', 'FGN', 'XC', 8, unit, 'cc 0.4 cs'),
+        ('CBN', 'FGN', 'REF', 10, unit, 'cb half of cs'),
+        ('CM', 'MIL', 'X', P['cm_units'], P['cm_side'], 'miller 4.9p')]
 res = [('RZ', 'OUT', 'MIL', 1, P['rz_l'], 'zero near output pole')]
 if P['deg_l']:
     res += [('RDEGP', 'SRCP', 'VSS', 1, P['deg_l'], '10k raises load ro'), ('RDEGN', 'SRCN', 'VSS', 1, P['deg_l'], '10k raises load ro')]
@@ -91,11 +89,10 @@ for i, d in enumerate(devs):
     lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (d['note'], x + 40, y + 40))
 
 ybase = y0 + 250 * ((len(devs) + 5) // 6) + 100
-for i, (name, top, bottom, cpf, note) in enumerate(caps):
+for i, (name, top, bottom, count, a, note) in enumerate(caps):
     x = x0 + 300 * i
-    a = side(cpf)
-    lines.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%su l=%su m=1 spiceprefix=X}'
-                 % (x, ybase, name, num(a), num(a)))
+    lines.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s[%d:0] model=cap_cmim w=%su l=%su m=1 spiceprefix=X}'
+                 % (x, ybase, name, count - 1, num(a), num(a)))
     label(x, ybase - 30, top, True)
     label(x, ybase + 30, bottom, True)
     lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 20, ybase + 40))
