@@ -63,7 +63,7 @@ The project adds its own rows:
 | short_rst_pulse_mismatch (10 samples) | at most 0.1 % | 0.060 % | wake, slow |
 | short_en_pulse_mismatch (10 samples) | at most 0.1 % | 0.134 %, missed | wake, slow |
 
-The drawn input buffer has its own configuration, signoff/akagate_fgbuf.toml, which judges DRC, LVS and one row on the extracted layout (`signoff run signoff/akagate_fgbuf.toml`). Its layout is described in doc/notes/akagate_fgbuf_layout.md.
+The drawn input buffer has its own configuration, signoff/akagate_fgbuf.toml, which judges DRC, LVS and one row on the extracted layout (`signoff run signoff/akagate_fgbuf.toml`). The design note "akagate_fgbuf layout" describes its floorplan, capacitor array and phase margin.
 
 | Row | Limit | Worst | Bench, corner |
 |---|---|---|---|
