@@ -146,10 +146,11 @@ proc pair {x y} {
     set order {A B B A B A A B B A}
     set ph [expr {$l / 2.0 - 0.06}]
 
-    # common source bar to the right, the two drain bars to the left
-    set sy [expr {$y + $h - 0.5}]
-    set xy [expr {$y - 1.5}]
-    set ny [expr {$y - 3.5}]
+    # common source bar in the middle, to the right; the drain bars to the left, one on
+    # each side of it, so that each gate bar has one drain bar at the same distance
+    set sy $y
+    set xy [expr {$y - 2.5}]
+    set ny [expr {$y + 2.5}]
     rect m2 [expr {$x - $xo - 0.3}] [expr {$sy - 0.3}] [expr {$x + $xo + 1.6}] [expr {$sy + 0.3}]
     rect m2 [expr {$x - $xo - 1.6}] [expr {$xy - 0.3}] [expr {$x + $xo}] [expr {$xy + 0.3}]
     rect m2 [expr {$x - $xo - 2.6}] [expr {$ny - 0.3}] [expr {$x + $xo}] [expr {$ny + 0.3}]
@@ -244,9 +245,10 @@ set pitch 38.7
 set x0 26.1
 set ncol 10
 set nrow 6
+# the 28 edge units split 14 and 14 between the gates, so both see the same fringe to the dummies
 set half {
-    {P S A S N C S A S P}
-    {A S N S C P S N A S}
+    {C S A S N C S A S P}
+    {A S N S P P S N A S}
     {N C S A P N A S C P}
 }
 for {set r 0} {$r < $nrow} {incr r} {

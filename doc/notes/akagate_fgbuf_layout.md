@@ -21,24 +21,24 @@ All five capacitors are built of one unit, a cap_cmim of 36.45 um by 36.45 um (a
 | Cb (XCBN) | FGN, REF | 10 | 19.99 pF |
 | Miller (XCM) | MIL, X | 3 of 33 um | 4.92 pF |
 
-The 60 units form a 10 by 6 array at a pitch of 38.7 um. Each capacitor is point-symmetric about the array centre, so the centroids of all five coincide. Rows are listed from the top (S is Cs, P is Cb of FGP, A is Ca, C is Cc, N is Cb of FGN).
+The 60 units form a 10 by 6 array at a pitch of 38.7 um. Each capacitor is point-symmetric about the array centre, so the centroids of all five coincide. Of the 28 units on the edge of the array, 14 belong to each gate, so both gates see the same fringe to the dummy band. Rows are listed from the top (S is Cs, P is Cb of FGP, A is Ca, C is Cc, N is Cb of FGN).
 
 | Row | Columns 0 to 9 |
 |---|---|
-| 5 | P S A S C N S A S P |
-| 4 | S A N S P C S N S A |
+| 5 | P S A S C N S A S C |
+| 4 | S A N S P P S N S A |
 | 3 | P C S A N P A S C N |
 | 2 | N C S A P N A S C P |
-| 1 | A S N S C P S N A S |
-| 0 | P S A S N C S A S P |
+| 1 | A S N S P P S N A S |
+| 0 | C S A S N C S A S P |
 
 A band of dummy MIM, 4 um wide, surrounds the array on four sides. Its top and bottom plates are joined at the corners and tied to REF, so LVS drops it as a shorted device.
 
-Each column carries four Metal4 plate straps (XS, XA, XC, REF) under the units and two TopMetal2 gate straps (FGP, FGN) over them. A unit connects to its bottom net by a Via4 onto one plate strap and to its gate by a TopVia2 onto one gate strap, so both gates have identical strap wiring. Below the dummy band the plate straps change to Metal3 and the gate straps drop to their tracks. The floating gates therefore stay on the top plates and TopMetal2, above the plate nets, and in the channel their tracks lie between the VSS and VDD tracks. The extracted wiring is 704 fF on FGP and 682 fF on FGN, of which 334 fF is between the two gates, where the gate straps cross units of the other gate.
+Each column carries four Metal4 plate straps (XS, XA, XC, REF) under the units and two TopMetal2 gate straps (FGP, FGN) over them. A unit connects to its bottom net by a Via4 onto one plate strap and to its gate by a TopVia2 onto one gate strap, so both gates have identical strap wiring. Below the dummy band the plate straps change to Metal3 and the gate straps drop to their tracks. The floating gates therefore stay on the top plates and TopMetal2, above the plate nets, and in the channel their tracks lie between the VSS and VDD tracks. The extracted wiring is 680 fF on FGP and 682 fF on FGN, of which 327 fF is between the two gates, where the gate straps cross units of the other gate.
 
 ## Input pair
 
-MINP and MINN are one 22-finger device with a dummy finger at each end. The 20 inner fingers form ten drain-sharing pairs in the order A B B A B A A B B A (A is MINP, B is MINN), so the centroids of the two devices differ by a tenth of a pair pitch (0.68 um). MINP's gates are joined on the upper gate contacts and MINN's on the lower ones. The dummy gates are tied to CS.
+MINP and MINN are one 22-finger device with a dummy finger at each end. The 20 inner fingers form ten drain-sharing pairs in the order A B B A B A A B B A (A is MINP, B is MINN), so the centroids of the two devices differ by a tenth of a pair pitch (0.68 um). MINP's gates are joined on the upper gate contacts and MINN's on the lower ones. The source bar runs along the middle of the device with a drain bar on each side of it, so each gate bar has the same distance to the metal of the other nets. The dummy gates are tied to CS.
 
 ## Phase margin
 
@@ -48,7 +48,7 @@ The row phase_margin_buffer is judged on the extracted cell by benches/buffer_lo
 |---|---|---|---|
 | tt | 75.2 deg | 68.4 deg | 68.4 deg |
 | slow | 67.4 deg | 60.0 deg | 60.0 deg |
-| fast | 72.7 deg | 64.7 deg | 64.7 deg |
+| fast | 72.7 deg | 64.8 deg | 64.8 deg |
 
 With the first-cut Miller capacitor of 3.0 pF the same bench gave 49.0, 42.5 and 44.9 deg on the first extracted layout, and 53.4, 46.3 and 49.3 deg on the schematic. Shortening the tracks of X and DIODE recovered about 1 deg. The Miller capacitor was then raised to three units of 33 um (4.92 pF), which is the change that meets the row. In the amplifier's wake at slow (`signoff sim signoff/akagate.toml wake --corner slow`) this moved t_wake from 7.23 us to 8.19 us.
 
