@@ -30,10 +30,9 @@ proc m3 {net x1 y1 x2 y2} {
 proc place {name gen x y args} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$args
-    set inst $name
     units microns
-    lassign [instance list abutment $inst] ax1 ay1 ax2 ay2
-    select cell $inst
+    lassign [instance list abutment $name] ax1 ay1 ax2 ay2
+    select cell $name
     lassign [box values] bx1 by1 bx2 by2
     set dx [expr {$x - ($ax1 + $ax2) / 2.0}]
     set dy [expr {$y - ($ay1 + $ay2) / 2.0}]
@@ -93,6 +92,8 @@ proc ringtie {net xl ytop} {
 }
 
 # one transistor: sources on even stripes, drains on odd ones
+# The generator's own vias and metal2 on the stripes are turned off, because they
+# would short the source and drain bars drawn here.
 proc mos {name gen x y w l nf d g s b} {
     place $name $gen $x $y w $w l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate 0
     set p [expr {$l + 0.38}]
@@ -117,7 +118,7 @@ proc mos {name gen x y w l nf d g s b} {
     m2stub $s [expr {$x - $xo - 1.4}] $mid
     m2stub $d [expr {$x + $xo + 1.4}] $dmid
 
-    # gate bar over the upper gate contacts
+    # gate bars over both rows of contacts; a lone 0.13 um contact is below the metal1 minimum area
     set ph [expr {max($l / 2.0 - 0.06, 0.215)}]
     set gy [expr {$y + $h + 0.22}]
     foreach side {1 -1} {
@@ -131,7 +132,6 @@ proc mos {name gen x y w l nf d g s b} {
     stub $g $x [expr {$y + $h + 0.7}]
 
     ringtie $b [expr {$x - $xo - 0.59}] [expr {$y + $h + 0.51}]
-    return [expr {$xo + 1.9}]
 }
 
 # input pair: 20 fingers in pairs that share a drain, ABBA order, one dummy finger at each end
@@ -197,7 +197,7 @@ proc pair {x y} {
 
     # dummy gates tied to the outer source stripes
     foreach {xs dir} [list [expr {$x - $xo}] 1 [expr {$x + $xo}] -1] {
-        set xe [expr {$xs + $dir * ($p / 2.0 + 0.38 / 2.0 - $ph + 0.06)}]
+        set xe [expr {$xs + $dir * ($p / 2.0 - $ph + 0.25)}]
         rect m1 [expr {min($xs - 0.13 * $dir, $xs + 0.13 * $dir)}] [expr {$y + $h - 0.3}] \
             [expr {max($xs - 0.13 * $dir, $xs + 0.13 * $dir)}] [expr {$y + $h + 0.325}]
         rect m1 [expr {min($xs, $xe)}] [expr {$y + $h + 0.115}] [expr {max($xs, $xe)}] [expr {$y + $h + 0.325}]
@@ -218,7 +218,6 @@ proc rppd {name x y l a b} {
     sq via2 [expr {$x + 1.6}] [expr {$y - $h - 0.24}] 0.1
     stub $b [expr {$x + 1.6}] [expr {$y - $h - 0.24}]
     ringtie VSS [expr {$x - 1.14}] [expr {$y + $h + 0.91}]
-    return 2.1
 }
 
 # mim cap painted as the kit's generator draws it
