@@ -71,6 +71,7 @@ $(BENCHES): all
 
 signoff: all
 	signoff run signoff/akagate.toml
+	signoff run signoff/akagate_fgbuf.toml
 
 clean:
 	rm -rf build
