@@ -7,3 +7,5 @@ The gain error comes from an open-loop gain of 59 dB against a differential feed
 The common-mode loop crosses near 3.5 MHz, close to the output pole. Raising the nulling resistor to 15.7 kohm moved the zero onto that pole and gave at least 63 degrees in common and differential mode at every corner.
 
 The pair was first drawn as w=30u l=10u. At 5 uA its abs(Vgs) of 0.54 V draws 394 pA of gate current, whose shot noise alone gives 15 uV per device at Cs = 40 pF. The same area as w=100u l=3u runs at 0.37 V and 64 pA and gives 7.4 uV.
+
+The drawn buffer is judged alone by the buffer_loop bench, in its own feedback with 16 pF of the other buffer's Cc taken to AC ground. With OTHER tied to the output the extracted layout then had 42.5 degrees at slow with the 3.0 pF Miller capacitor. The Miller capacitor is now three units of 33 um (4.92 pF), which gives at least 60.0 degrees at every corner on the extracted layout (the design note "akagate_fgbuf layout", section Phase margin).

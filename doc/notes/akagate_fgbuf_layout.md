@@ -4,7 +4,7 @@ The input buffer is drawn by layout/akagate_fgbuf.tcl, a Magic script that place
 
 ## Floorplan
 
-The capacitor array fills the upper 250 um. Below it a channel of horizontal Metal4 tracks, one for each net, carries all wiring, and every device terminal reaches its track through a vertical Metal3 stub. The transistor row sits under the channel, with the second stage at the left, then the mirror, the input pair, the tail and the two gate reset switches. The Miller capacitor, the zero resistor and the two mirror degeneration resistors lie below the second stage, and the twelve plate switches lie below the right half of the row. Each track runs only between its outermost stubs, so the first-stage nodes X and DIODE stay near 90 fF of wiring.
+The capacitor array fills the upper 250 um. Below it a channel of horizontal Metal4 tracks, one for each net, carries all wiring, and every device terminal reaches its track through a vertical Metal3 stub. The transistor row sits under the channel, with the second stage, its power-down foot and the balance switch at the left, then the mirror, the input pair, the tail and the two gate reset switches. The Miller capacitor, the zero resistor and the two mirror degeneration resistors lie below the second stage, and the twelve plate switches lie below the right half of the row. Each track runs only between its outermost stubs, so the first-stage nodes X and DIODE stay near 90 fF of wiring.
 
 Every transistor has its own guard ring from the generator (substrate ties for NMOS, an n-well tie ring for PMOS), so every N+ area is within a few microns of a tie. The input pair's n-well is tied to CS, and every other PMOS well to VDD.
 
