@@ -90,12 +90,12 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 580 3 0 {name=MPXCSIG l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/cap_cmim.sym} 1300 -1380 1 0 {name=CS model=cap_cmim w=163.2u l=163.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 -1220 1 0 {name=CBP model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 -180 1 0 {name=CA model=cap_cmim w=126.4u l=126.4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 660 1 0 {name=CC model=cap_cmim w=103.2u l=103.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 1 0 {name=CBN model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2000 -250 1 0 {name=CM model=cap_cmim w=44.67u l=44.67u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -1380 1 0 {name=CS[19:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -1220 1 0 {name=CBP[9:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -180 1 0 {name=CA[11:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 660 1 0 {name=CC[7:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 1 0 {name=CBN[9:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -250 1 0 {name=CM[2:0] model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2140 -250 1 0 {name=RZ w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1820 40 0 0 {name=RDEGP w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1580 40 0 0 {name=RDEGN w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -122,12 +122,12 @@ T {about 3k at ref, slow} 850 290 0 0 0.2 0.2 {}
 T {twice nmos width} 850 600 0 0 0.2 0.2 {}
 T {about 3k at ref, slow} 850 690 0 0 0.2 0.2 {}
 T {twice nmos width} 850 1000 0 0 0.2 0.2 {}
-T {cs 40p for noise} 1250 -1440 0 0 0.2 0.2 {}
-T {cb half of cs} 1250 -1280 0 0 0.2 0.2 {}
-T {ca 0.6 cs} 1250 -240 0 0 0.2 0.2 {}
-T {cb half of cs} 1250 40 0 0 0.2 0.2 {}
-T {cc 0.4 cs} 1250 600 0 0 0.2 0.2 {}
-T {miller 3p} 1970 -300 0 0 0.2 0.2 {}
+T {cs 40p for noise, 20 units of 2p} 1250 -1440 0 0 0.2 0.2 {}
+T {cb half of cs, 10 units} 1250 -1280 0 0 0.2 0.2 {}
+T {ca 0.6 cs, 12 units} 1250 -240 0 0 0.2 0.2 {}
+T {cb half of cs, 10 units} 1250 40 0 0 0.2 0.2 {}
+T {cc 0.4 cs, 8 units} 1250 600 0 0 0.2 0.2 {}
+T {miller 4.9p, margin of the drawn buffer} 1970 -300 0 0 0.2 0.2 {}
 T {zero near output pole} 2090 -300 0 0 0.2 0.2 {}
 T {10k raises load ro} 1400 30 0 0 0.2 0.2 {}
 T {10k raises load ro} 1880 30 0 0 0.2 0.2 {}
