@@ -13,6 +13,10 @@ akagate wake-up from EN and RST with the bridge at +15 mV and -15 mV
 * runs outside CI: rst_wake = 0 keeps RST low at EN rising, en_low sets the EN-low pulse
 .param rst_wake = 1
 .param en_low = 100n
+* pulses = 1 runs the first wake on to 36 us through the two short pulses below; the rows
+* that judge the pulses set it, so that each run stays within the CPU budget
+.param pulses = 0
+vpulses pulses_set 0 {pulses}
 
 vdd vdd 0 {vsup}
 vref refs 0 {half}
@@ -66,7 +70,12 @@ while k < 2
     reset
   end
   if k = 0
-    tran 2n 36u 0 20n
+    let with_pulses = @vpulses[dc]
+    if with_pulses > 0.5
+      tran 2n 36u 0 20n
+    else
+      tran 2n 13u 0 20n
+    end
   else
     tran 2n 13u 0 20n
   end
@@ -96,7 +105,7 @@ while k < 2
   let up = abs(imax - ibefore)
   let down = abs(imin - ibefore)
   let kick[k] = (up + down + abs(up - down))/(2*abs(ibefore))
-  if k = 0
+  if k = 0 & with_pulses > 0.5
     meas tran after_rst avg vo from=23u to=24u
     meas tran after_en avg vo from=35u to=36u
     let pulses[0] = 100*abs(after_rst/fin - 1)
@@ -119,10 +128,12 @@ echo "vfg_err_mv = $&vfg_err_mv"
 echo "bias_kick_pct = $&bias_kick_pct"
 echo "drift_uv_per_us = $&drift_uv_per_us"
 echo "out_plus_mv = $&out_plus_mv"
-let rst_pulse_error_pct = pulses[0]
-let en_pulse_error_pct = pulses[1]
-echo "rst_pulse_error_pct = $&rst_pulse_error_pct"
-echo "en_pulse_error_pct = $&en_pulse_error_pct"
+if with_pulses > 0.5
+  let rst_pulse_error_pct = pulses[0]
+  let en_pulse_error_pct = pulses[1]
+  echo "rst_pulse_error_pct = $&rst_pulse_error_pct"
+  echo "en_pulse_error_pct = $&en_pulse_error_pct"
+end
 echo "out_minus_mv = $&out_minus_mv"
 * CPU time of the run, read by CI (scripts/bench_cpu.py)
 rusage totalcputime

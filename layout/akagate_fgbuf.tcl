@@ -409,7 +409,7 @@ foreach {plate sigsrc} {XS INS XA FB XC OTHER} {
 set switch_end $x
 
 # miller cap under the second stage, resistors beside it
-set cm 33.0
+set cm 26.0
 set cmp [expr {$cm + 2.25}]
 set xm [expr {2.0 + $cm / 2.0 + 0.6}]
 rect m4 [expr {$xm - 12.0}] [expr {$ylow - 1.0}] [expr {$xm + 2 * $cmp + 3.0}] [expr {$ylow + 1.0}]

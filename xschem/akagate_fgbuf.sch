@@ -95,7 +95,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 -1220 1 0 {name=CBP[9:0] model=cap_cmim w=36.45u
 C {sg13g2_pr/cap_cmim.sym} 1300 -180 1 0 {name=CA[11:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 660 1 0 {name=CC[7:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 100 1 0 {name=CBN[9:0] model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2000 -250 1 0 {name=CM[2:0] model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -250 1 0 {name=CM[2:0] model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2140 -250 1 0 {name=RZ w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1820 40 0 0 {name=RDEGP w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1580 40 0 0 {name=RDEGN w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -127,7 +127,7 @@ T {cb half of cs, 10 units} 1250 -1280 0 0 0.2 0.2 {}
 T {ca 0.6 cs, 12 units} 1250 -240 0 0 0.2 0.2 {}
 T {cb half of cs, 10 units} 1250 40 0 0 0.2 0.2 {}
 T {cc 0.4 cs, 8 units} 1250 600 0 0 0.2 0.2 {}
-T {miller 4.9p, margin of the drawn buffer} 1970 -300 0 0 0.2 0.2 {}
+T {miller 3p in three units} 1970 -300 0 0 0.2 0.2 {}
 T {zero near output pole} 2090 -300 0 0 0.2 0.2 {}
 T {10k raises load ro} 1400 30 0 0 0.2 0.2 {}
 T {10k raises load ro} 1880 30 0 0 0.2 0.2 {}
