@@ -8,4 +8,5 @@ The common-mode loop crosses near 3.5 MHz, close to the output pole. Raising the
 
 The pair was first drawn as w=30u l=10u. At 5 uA its abs(Vgs) of 0.54 V draws 394 pA of gate current, whose shot noise alone gives 15 uV per device at Cs = 40 pF. The same area as w=100u l=3u runs at 0.37 V and 64 pA and gives 7.4 uV.
 
-The drawn buffer is judged alone by the buffer_loop bench, in its own feedback with 16 pF of the other buffer's Cc taken to AC ground. With OTHER tied to the output the extracted layout then had 42.5 degrees at slow with the 3.0 pF Miller capacitor. The Miller capacitor is now three units of 33 um (4.92 pF), which gives at least 60.0 degrees at every corner on the extracted layout (the design note "akagate_fgbuf layout", section Phase margin).
+
+The drawn buffer is judged by the buffer_loop bench with its drawn twin as load; its margins are in the design note "akagate_fgbuf layout", section Phase margin.

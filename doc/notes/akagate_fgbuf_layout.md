@@ -19,7 +19,7 @@ All five capacitors are built of one unit, a cap_cmim of 36.45 um by 36.45 um (a
 | Ca (XCA) | FGN, XA | 12 | 23.98 pF |
 | Cc (XCC) | FGN, XC | 8 | 15.99 pF |
 | Cb (XCBN) | FGN, REF | 10 | 19.99 pF |
-| Miller (XCM) | MIL, X | 3 of 33 um | 4.92 pF |
+| Miller (XCM) | MIL, X | 3 of 26 um | 3.0 pF |
 
 The 60 units form a 10 by 6 array at a pitch of 38.7 um. Each capacitor is point-symmetric about the array centre, so the centroids of all five coincide. Of the 28 units on the edge of the array, 14 belong to each gate, so both gates see the same fringe to the dummy band. Rows are listed from the top (S is Cs, P is Cb of FGP, A is Ca, C is Cc, N is Cb of FGN).
 
@@ -42,15 +42,15 @@ MINP and MINN are one 22-finger device with a dummy finger at each end. The 20 i
 
 ## Phase margin
 
-The row phase_margin_buffer is judged on the extracted cell by benches/buffer_loop.sp, which holds the buffer in its own capacitive feedback with the loads of the amplifier and opens the loop with a Tian probe at the output. The worse case is OTHER tied to the output, where both minus-gate plates move.
+The row phase_margin_buffer is judged on the extracted cell by benches/buffer_loop.sp. The buffer under test and its twin are both the drawn cell, wired as in the amplifier (each takes Ca from its own output and Cc from the other's), with the kit rppd of R3, R4 and R5 and 60 fF of wire on each output. Tian probes at both outputs open A1's loop alone, in phase and in antiphase (`signoff sim signoff/akagate_fgbuf.toml buffer_loop --corner tt,slow,fast`).
 
-| Corner | OTHER quiet | OTHER tied | Row |
-|---|---|---|---|
-| tt | 75.2 deg | 68.4 deg | 68.4 deg |
-| slow | 67.4 deg | 60.0 deg | 60.0 deg |
-| fast | 72.7 deg | 64.8 deg | 64.8 deg |
+| Corner | A1 alone | In phase | Antiphase | Row |
+|---|---|---|---|---|
+| tt | 94.8 deg | 65.8 deg | 71.9 deg | 65.8 deg |
+| slow | 88.0 deg | 58.7 deg | 63.5 deg | 58.7 deg |
+| fast | 94.2 deg | 61.6 deg | 71.0 deg | 61.6 deg |
 
-With the first-cut Miller capacitor of 3.0 pF the same bench gave 49.0, 42.5 and 44.9 deg on the first extracted layout, and 53.4, 46.3 and 49.3 deg on the schematic. Shortening the tracks of X and DIODE recovered about 1 deg. The Miller capacitor was then raised to three units of 33 um (4.92 pF), which is the change that meets the row. In the amplifier's wake at slow (`signoff sim signoff/akagate.toml wake --corner slow`) this moved t_wake from 7.23 us to 8.19 us.
+The in-phase case, the buffers' common-mode loop, sets the row, with 3.7 deg to spare at slow. A first form of the bench held the buffer alone with OTHER tied to its output and the twin's Cc as 16 pF to AC ground. In common mode the twin's gate moves with this one, so that load does not exist together with that feedback, and the bench read 42.5 deg at slow. A Miller capacitor of 4.92 pF met it, but slowed the slow wake by about 1 us. The Miller capacitor stays at 3.0 pF, in three units that fit below the second stage. A larger one, or a longer zero resistor, does not fit there without a new floorplan.
 
 ## Problems met
 
