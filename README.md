@@ -1,6 +1,6 @@
 # Akagate
 
-Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, built on the sg13_lv devices of IHP SG13G2 at 1.2 V. It is powered only while a reading is taken: EN starts the bias, RST resets the floating gates of the two input buffers, and OUT settles to REF + 20 (INP - INN) within 10 us. The input buffers use multi-input floating-gate (FGMOS) PMOS pairs, so the input common mode reaches 0.25 V to 0.8 V at 1.08 V, and their capacitor ratios set the first-stage gain of 5 with no resistors. A resistive difference stage adds a gain of 4.
+Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, built on the sg13_lv devices of IHP SG13G2 at 1.2 V. It is powered only while a reading is taken: EN starts the bias, RST resets the floating gates of the two input buffers, and OUT settles to REF + 20 (INP - INN) within 10 us. The input buffers use multi-input floating-gate (FGMOS) PMOS pairs, so the input common mode reaches 0.25 V to 0.8 V at 1.08 V, and their capacitor ratios set the first-stage gain of 5 with no resistors. Each floating gate is reset to vfg, which akagate_bias takes as 0.64 REF from a divider of REF, so that the lowest gate stays near 0.15 V at every supply. A resistive difference stage adds a gain of 4. It is a three-stage op-amp with nested Miller compensation rather than a plain two-stage, because the best two-stage found misses the stage's gain budget at the fast corner (doc/notes/akagate_diffamp.md).
 
 ```
           Cs                                    R3
@@ -15,7 +15,8 @@ Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, buil
   every gate also has Cb to REF, and every plate sits on REF during reset
 
   EN, RST -- akagate_ctrl -- gate, plate and balance phases -- A1, A2, akagate_bias
-  akagate_bias -- bias currents to A1, A2, A3; vfg to the gate switches; bias-ready to akagate_ctrl
+  REF -- akagate_bias -- bias currents to A1, A2, A3; vfg (0.64 REF) to the gate switches;
+                        bias-ready to akagate_ctrl
 ```
 
 ## Ports
@@ -24,54 +25,73 @@ Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, buil
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | INP, INN | input | bridge outputs, 0.25 V to 0.8 V common mode, up to +/-15 mV differential |
-| REF | input | output reference and plate reset level, VDD/2 from a low-impedance source |
-| OUT | output | REF + 20 (INP - INN), into 2 pF and 100 kohm to REF; high impedance in power-down |
+| REF | input | output reference, plate reset level and source of vfg, VDD/2 from a low-impedance source; about 1.5 uA at tt while active |
+| OUT | output | REF + 20 (INP - INN), into 2 pF and 100 kohm to REF; in power-down about 1 Mohm to REF through the resistor network (0.97 Mohm at fast) |
 | EN | input | high: active; low: power-down |
 | RST | input | high: reset the floating gates; reset is also held while EN is low and until the bias is ready |
 
 ## Results
 
-All figures are from the schematic netlists (no layout yet), with junction areas and estimated wire loads, from `signoff run signoff/akagate.toml` on this revision. Each row is judged at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) unless its corner is given.
+The input buffers A1 and A2 are simulated as extracted from their drawn layout (Magic, capacitance only), and every other block from its schematic netlist with junction areas and the top level's wire-load estimates, which cover the routing between blocks and are not replaced by the buffer's layout. Figures are from `signoff run signoff/akagate.toml` on this revision. Each row is judged at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) unless its corner is given. The schematic column is the same row with the buffers' schematic (`signoff sim signoff/akagate.toml BENCH --schematic --samples 0`, nominal devices).
 
-| Row | Limit | Worst | Bench, corner |
-|---|---|---|---|
-| function (wake gain, bridge at +15 mV and -15 mV) | 25.7 dB to 26.3 dB | 25.953 dB | wake, fast |
-| function_typical | 25.7 dB to 26.3 dB | 25.966 dB | wake, tt |
-| gain_1k | 25.7 dB to 26.3 dB | 25.953 dB | gain, fast |
-| gain_cm (0.25 V to 0.8 V common mode) | 25.5 dB to 26.5 dB | 25.925 dB | gain_cm, slow, 0.25 V |
-| wake_up | at most 10 us | 7.24 us | wake, slow |
-| wake_up_stretch (tt) | at most 2 us | 4.38 us, missed (stretch) | wake, tt |
-| cmrr_10hz (30 mismatch samples) | at least 60 dB | 67.1 dB | cmrr, tt |
-| cmrr_10hz_stretch | at least 80 dB | 67.1 dB, missed (stretch) | cmrr, tt |
-| drift_100us (10 mismatch samples) | at most 1 mV | 0.0096 mV | drift, fast |
-| phase_margin_a1, a2 (worst of alone, in phase, antiphase) | at least 55 deg | 62.1 deg | loop, slow |
-| phase_margin_a3 | at least 55 deg | 65.3 deg | loop, fast |
-| noise (10 Hz to 1 kHz, input-referred, .noise estimate) | at most 20 uV rms | 15.4 uV | noise, tt |
-| supply_active | at most 180 uA | 119.3 uA | supply, tt |
-| supply_power_down (VDD pin) | at most 200 nA | 111.3 nA | supply, fast |
-| bias_start_up | at most 5 us | 3.90 us | startup, slow |
+| Row | Limit | Worst, extracted buffers | Schematic | Bench, corner |
+|---|---|---|---|---|
+| function (wake gain, bridge at +15 mV and -15 mV) | 25.7 dB to 26.3 dB | 25.951 dB | 25.951 dB | wake, fast |
+| function_typical | 25.7 dB to 26.3 dB | 25.965 dB | 25.965 dB | wake, tt |
+| gain_1k | 25.7 dB to 26.3 dB | 25.951 dB | 25.951 dB | gain, fast |
+| gain_cm (0.25 V to 0.8 V common mode) | 25.5 dB to 26.5 dB | 25.952 dB | 25.953 dB | gain_cm, slow, 0.25 V |
+| wake_up | at most 10 us | 7.86 us | 7.82 us | wake, slow |
+| wake_up_stretch (tt) | at most 2 us | 4.88 us, missed (stretch) | 4.50 us | wake, tt |
+| cmrr_10hz (30 mismatch samples) | at least 60 dB | 64.4 dB | | cmrr, tt |
+| cmrr_10hz_stretch | at least 80 dB | 64.4 dB, missed (stretch) | | cmrr, tt |
+| drift_100us (10 mismatch samples) | at most 1 mV | 0.0050 mV | | drift, fast |
+| phase_margin_a1, a2 (worst of alone, in phase, antiphase) | at least 55 deg | 58.9 deg | 63.1 deg | loop, slow |
+| phase_margin_a3 | at least 55 deg | 65.3 deg | 65.3 deg | loop, fast |
+| phase_margin_vfg (reset held and released) | at least 55 deg | 62.8 deg | 63.1 deg | loop, slow |
+| noise (10 Hz to 1 kHz, input-referred, .noise estimate) | at most 20 uV rms | 15.1 uV | 15.5 uV | noise, tt |
+| supply_active | at most 180 uA | 116.3 uA | 116.3 uA | supply, tt |
+| supply_power_down (VDD pin) | at most 200 nA | 111.2 nA | 111.8 nA | supply, fast |
+| bias_start_up (EN step, EN toggle, 100 us VDD ramp) | at most 5 us | 0.53 us | | startup, tt |
+
+The drawn buffer has its own configuration, signoff/akagate_fgbuf.toml, which ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, 148,351 um2, and phase_margin_buffer (the buffer in its own capacitive feedback with its drawn twin as load) of 58.7 deg at slow, 61.6 deg at fast and 65.8 deg at tt (buffer_loop bench). scripts/layout_rules.py measures 4.94 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and at least 0.36 um of margin on every wide-line spacing rule that applies (`make layout-rules`).
 
 The project adds its own rows:
 
-| Row | Limit | Worst | Bench, corner |
+| Row | Limit | Worst, extracted buffers | Bench, corner |
 |---|---|---|---|
-| vfg_settled (vfg movement in the last 0.5 us before release) | at most 2 mV | 1.27 mV | wake, fast |
-| fixture_gate_error (small-signal fixture against a real reset) | at most 2 mV | 0.6 uV | gain, slow |
-| supply_power_down_total (VDD and REF source, load included) | at most 200 nA | 129.9 nA | supply, fast |
-| drift_common_mode (input common mode 0.25 V and 0.8 V) | at most 1 mV | 0.0040 mV | drift, fast |
-| short_rst_pulse, short_en_pulse (output after a 100 ns pulse) | at most 0.1 % | 0.0004 % | wake, fast |
-| short_rst_pulse_mismatch, short_en_pulse_mismatch (10 samples) | at most 0.1 % | 0.073 % | wake, slow |
+| vfg_settled (vfg movement in the last 0.5 us before release) | at most 2 mV | 0.15 mV | wake, fast |
+| vfg_settled_low_supply (fast process, 1.08 V) | at most 2 mV | 1.39 mV | wake, fast, 1.08 V |
+| fixture_transfer (gate transfer under the fixture against the real release) | at most 2 % | 0.33 % | gain_cm, fast, 0.8 V |
+| supply_power_down_total (VDD and REF source, load included) | at most 200 nA | 133.7 nA | supply, fast |
+| output_impedance_power_down | at least 0.5 Mohm | 0.97 Mohm | supply, fast |
+| drift_common_mode (0.25 V and 0.8 V common mode) | at most 1 mV | 0.0031 mV | drift, fast |
+| drift_hot_low_supply (1.08 V, 85 C, 0.25 V) | at most 1 mV | 0.0032 mV | drift, fast |
+| gain_hot_low_supply (1.08 V, 85 C) | 25.7 dB to 26.3 dB | 25.938 dB | gain, fast |
+| gain_cm_hot_low_supply (1.08 V, 85 C, 0.25 V and 0.8 V) | 25.5 dB to 26.5 dB | 25.913 dB | gain_cm, fast, 0.25 V |
+| gain_fast_common_mode (0.25 V and 0.8 V) | 25.7 dB to 26.3 dB | 25.918 dB | gain, fast, 0.25 V |
+| gate_floor (lowest gate at 0.25 V common mode) | at least 100 mV | 154.5 mV | gain_cm, slow |
+| gate_floor_hot_low_supply | at least 100 mV | 157.4 mV | gain_cm, slow, 1.08 V, 85 C |
+| short_rst_pulse, short_en_pulse (output after a 100 ns pulse) | at most 0.1 % | 0.0008 % | wake, slow |
+| short_rst_pulse_mismatch, short_en_pulse_mismatch (10 samples) | at most 0.1 % | 0.017 % | wake, slow |
+| wake_up_mismatch (10 samples) | at most 10 us | 8.64 us | wake, slow |
+| bias_release_kick (bias current after the release) | at most 5 % | 2.23 % | wake, fast |
+| bias_current (against a bench copy of the reference core) | at most 10 % | 0.86 % | startup, fast |
+| injector_off (start-up injector once started) | at most 100 mV | 7.3 mV | startup, slow |
+| bias_start_up_slow_ramp (akagate_bias alone, 1 ms ramp) | at most 5 us | 0 us | startup_bias |
 
-One bench at one corner runs with `signoff sim signoff/akagate.toml BENCH --corner CORNER`, or `make BENCH CORNER=CORNER` for nominal devices. The noise figure is an estimate from .noise with each floating gate held by a noiseless 1 Tohm bench resistor, as the benches state. The model, the logic benches and flow, the drawn buffer and the datasheet are not built yet; they stand in signoff/pending with the rows that wait for them.
+Extraction moved the gain by at most 0.001 dB and the slow wake by 0.04 us, slowed the typical wake by 0.38 us and cut the buffers' phase margin by 4.2 deg at slow. The active current at fast, which no row holds, is 182.9 uA (supply bench). One bench at one corner runs with `signoff sim signoff/akagate.toml BENCH --corner CORNER`, or `make BENCH CORNER=CORNER` for nominal devices. The small-signal benches (gain, gain_cm, cmrr, loop, noise) first wake the amplifier for real; each floating gate is then held by a noiseless 1 Tohm bench resistor at the voltage that the wake left, and its DC level is pinned by a 1e12 H inductor, open above 1 Hz, that carries the gate current. The noise figure is an estimate from .noise with that fixture. The model, the logic benches and flow, and the datasheet are not built yet; they stand in signoff/pending with the rows that wait for them. Runs outside CI are recorded under doc/notes: the corner crossings (crossings.md), the wakes at the common-mode ends, with RST low and under a halved tolerance, and the attempt toward the 2 us stretch (wake_runs.md), and the best two-stage difference stage (akagate_diffamp.md).
 
 ## Use
 
-The tools are those of the machine: xschem, Yosys (with read_slang), ngspice 45, Python 3 with pytest, and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; while rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
+The tools are those of the machine: xschem, Yosys (with read_slang), ngspice 45, Magic, Python 3 with pytest and the klayout module, and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; while rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ```
 make wake     # a wake at typical: prints gain_db, t_wake_us and the other wake figures
 make test     # the tests of the project's scripts
-make signoff  # every row, corner and planted fault
+make signoff  # every row, corner and planted fault, of the amplifier and of the drawn buffer
+make layout   # the drawn buffer's GDS; make layout-png renders doc/akagate_fgbuf_layout.png
+make layout-rules       # LU.b and wide-line spacing margins of the drawn buffer
+make diffamp-two-stage  # the difference stage alone against the best two-stage, outside CI
 .ci/run       # CI: build, tests, signoff run on each configuration, CPU time of each run, pending list
 ```
 
@@ -82,8 +102,9 @@ make signoff  # every row, corner and planted fault
 | xschem/ | leaf cells akagate_bias, akagate_fgbuf and akagate_diffamp, drawn by hand, and the resistor network akagate_rnet, typed out by scripts/schematics/akagate_rnet.py |
 | rtl/akagate_ctrl.sv | control logic, synthesised by scripts/synth_ctrl.ys; scripts/ctrl_spice.py types out its transistor-level netlist |
 | spice/akagate.sp | top level, hand-written, with wire-load estimates |
+| layout/akagate_fgbuf.tcl | the drawn input buffer, a Magic script; scripts/extblock.py adds the rppd marker that Magic leaves out |
 | benches/ | ngspice decks, one per bench name |
 | scripts/ | generators, and the bench helpers fixture_nodes.py, loop_netlist.py (the loop bench's probed top level), mos_vds.py and bench_cpu.py |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout picture |
