@@ -71,7 +71,6 @@ while k < 3
   meas tran gate_end avg v(xdut.xbias.xb) from=$&tfrom to=$&tend
   meas tran vdd_end avg v(vdd) from=$&tfrom to=$&tend
   let bad = abs(current - design) gt 0.1*abs(design)
-  let bad = bad gt 0
   let starts[k] = vecmax(time*bad) - t0
   if starts[k] lt 0
     let starts[k] = 0

@@ -52,10 +52,9 @@ let current = i(vmirror)
 let tend = time[length(time) - 1]
 let tfrom = tend - 5u
 meas tran final avg current from=$&tfrom to=$&tend
-  meas tran design avg i(vrmirror) from=$&tfrom to=$&tend
+meas tran design avg i(vrmirror) from=$&tfrom to=$&tend
 meas tran gate_end avg v(xbias.xb) from=$&tfrom to=$&tend
 let bad = abs(current - design) gt 0.1*abs(design)
-let bad = bad gt 0
 let t_start_us = 1e6*(vecmax(time*bad) - 1.001m)
 if t_start_us lt 0
   let t_start_us = 0

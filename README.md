@@ -25,8 +25,8 @@ Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, buil
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | INP, INN | input | bridge outputs, 0.25 V to 0.8 V common mode, up to +/-15 mV differential |
-| REF | input | output reference, plate reset level and source of vfg, VDD/2 from a low-impedance source; about 1.5 uA at tt while active |
-| OUT | output | REF + 20 (INP - INN), into 2 pF and 100 kohm to REF; in power-down about 1 Mohm to REF through the resistor network (0.97 Mohm at fast) |
+| REF | input | output reference, plate reset level and source of vfg, VDD/2 from a low-impedance source; about 1.5 uA at tt while active (supply bench) |
+| OUT | output | REF + 20 (INP - INN), into 2 pF and 100 kohm to REF; in power-down about 1 Mohm to REF through the resistor network (0.97 Mohm at fast, supply bench) |
 | EN | input | high: active; low: power-down |
 | RST | input | high: reset the floating gates; reset is also held while EN is low and until the bias is ready |
 
