@@ -20,3 +20,5 @@ Each gate followed vfg through its own 0.5/0.13 reset switch, about 7 kohm again
 | 4 | and a 1 kohm isolation resistor at the vfg driver | slow 0.030 % / 0.073 %, tt 0.009 % / 0.021 %, fast 0.008 % / 0.031 % |
 
 Each line comes from `signoff sim signoff/akagate.toml wake --corner CORNER --samples 10` on the schematic. The errors of attempts 1 and 2 are from different mismatch draws of the same seeds, because the netlists differ. With attempt 4 both mismatch rows are met at slow in CI.
+
+With the capacitors split into repeated 2 pF units for the drawn buffer, each unit takes its own mismatch draw. With the first ready timer (19 x 19 um) one sample at slow then gave 0.134 % after the EN-low pulse. With the timer lengthened to 21 x 21 um (akagate_bias.md) the worst of the 10 samples is 0.017 % after the EN-low pulse and 0.006 % after the RST pulse (`signoff run signoff/akagate.toml`, rows short_en_pulse_mismatch and short_rst_pulse_mismatch). The cause of the 0.134 % sample was not isolated further.

@@ -41,3 +41,7 @@ Halving reltol moves t_wake by 5.2 %, more than the 1 % that the settling band n
 ## Mismatch at slow
 
 The balance switch of each buffer keeps its first stage from railing during reset. The whole `signoff run` wakes 10 mismatch samples at slow for the rows short_rst_pulse_mismatch, short_en_pulse_mismatch and wake_up_mismatch, which holds the slowest of them to 10 us.
+
+## CPU budget with the extracted buffers
+
+With both input buffers extracted, a wake run costs about 3.6 times the CPU of the schematic per time point, because the drawn transistors are extracted finger by finger. The first run of the wake bench, which went on to 36 us through the short RST and EN-low pulses, then took 135 s at slow, over the 2 CPU minutes that CI allows a run. The pulses now run only where a row sets pulses = 1, so that a plain wake covers 2 x 13 us. In `signoff run signoff/akagate.toml` the longest wake run took 78.6 s and the longest start-up run 79.7 s (CI log, CPU time of each bench run).
