@@ -1,3 +1,12 @@
+`timescale 1ns / 1ps
+
+// Simulation only: the cosimulation bench defines AKAGATE_GATE_DELAY as one gate
+// delay, so that the interlock orders its phases in time as the cells do. Synthesis
+// and the reset test leave it empty.
+`ifndef AKAGATE_GATE_DELAY
+`define AKAGATE_GATE_DELAY
+`endif
+
 // Each phase waits for the decoded output of the one before it, so the phases
 // are kept as separate modules: flattened, synthesis would reduce the
 // interlock to plain functions of the internal reset and lose the ordering.
@@ -8,7 +17,7 @@ module akagate_gate_phase (
   input  logic plates_ref,
   output logic gate_reset
 );
-  assign gate_reset = reset & plates_ref;
+  assign `AKAGATE_GATE_DELAY gate_reset = reset & plates_ref;
 endmodule
 
 (* keep_hierarchy *)
@@ -19,8 +28,8 @@ module akagate_ref_phase (
   output logic plates_ref,
   output logic plates_ref_n
 );
-  assign plates_ref_n = ~((reset | gate_reset) & plates_signal_n);
-  assign plates_ref   = ~plates_ref_n;
+  assign `AKAGATE_GATE_DELAY plates_ref_n = ~((reset | gate_reset) & plates_signal_n);
+  assign `AKAGATE_GATE_DELAY plates_ref   = ~plates_ref_n;
 endmodule
 
 (* keep_hierarchy *)
@@ -29,7 +38,7 @@ module akagate_signal_phase (
   input  logic plates_ref,
   output logic plates_signal
 );
-  assign plates_signal = ~(reset | plates_ref);
+  assign `AKAGATE_GATE_DELAY plates_signal = ~(reset | plates_ref);
 endmodule
 
 (* keep_hierarchy *)
@@ -37,7 +46,7 @@ module akagate_signal_complement (
   input  logic plates_signal,
   output logic plates_signal_n
 );
-  assign plates_signal_n = ~plates_signal;
+  assign `AKAGATE_GATE_DELAY plates_signal_n = ~plates_signal;
 endmodule
 
 // the balance opens only after psb has fallen, so that both halves of the plate
@@ -48,7 +57,7 @@ module akagate_balance_phase (
   input  logic plates_signal_n,
   output logic balance
 );
-  assign balance = reset | plates_signal_n;
+  assign `AKAGATE_GATE_DELAY balance = reset | plates_signal_n;
 endmodule
 
 module akagate_ctrl (
@@ -67,9 +76,9 @@ module akagate_ctrl (
   logic reset;
 
   // requests
-  assign pd    = ~en;
-  assign hold  = rst | ~en;
-  assign reset = hold | ~rdy;
+  assign `AKAGATE_GATE_DELAY pd    = ~en;
+  assign `AKAGATE_GATE_DELAY hold  = rst | ~en;
+  assign `AKAGATE_GATE_DELAY reset = hold | ~rdy;
 
   // release order: gates, plates off REF, plates on signal, balance
   akagate_gate_phase u_gate (
