@@ -320,6 +320,10 @@ def check_sequences(waves, level, checks, tag):
                 detail = "after bias-ready"
             checks.add(f"{tag}.release_after_ready@{at / US:.3f}us", passed, detail)
 
+    releases = sum(1 for _, kind in events if kind == "release")
+    checks.add(f"{tag}.every_wake_released", releases == len(WAKES),
+               f"{releases} releases for {len(WAKES)} wakes")
+
     uncaused = [move for move in moves if move not in used]
     checks.add(f"{tag}.no_uncaused_switching", not uncaused,
                ", ".join(f"{name} at {moment / US:.4f} us" for moment, name, _ in uncaused[:6]) or "none")

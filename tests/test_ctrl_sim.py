@@ -86,7 +86,7 @@ def ramp(time, switches, start, width=1 * NS):
     return wave
 
 
-def synthetic(release=RELEASE_NS, reset=RESET_NS, ignore_ready=False, gain=GAIN, sign=1):
+def synthetic(release=RELEASE_NS, reset=RESET_NS, ignore_ready=False, gain=GAIN, sign=1, ready_us=READY_US):
     end = ctrl_sim.STOP_US * US
     en = levels(ctrl_sim.EN_EDGES, end)
     rst = levels(ctrl_sim.RST_EDGES, end)
@@ -104,7 +104,7 @@ def synthetic(release=RELEASE_NS, reset=RESET_NS, ignore_ready=False, gain=GAIN,
         if hold:
             rdy_edges.append((moment + 20 * NS, 0))
         else:
-            ready = moment + READY_US * US
+            ready = moment + ready_us * US
             following = hold_edges[index + 1][0] if index + 1 < len(hold_edges) else end
             if ready < following:
                 rdy_edges.append((ready, 1))
@@ -198,6 +198,12 @@ def test_release_before_bias_ready_fails():
     bad = failed(judge(synthetic(ignore_ready=True)))
     assert any(".release_after_ready@" in name for name in bad)
     assert any(".no_uncaused_switching" in name for name in bad)
+
+
+def test_a_bias_that_is_never_ready_in_time_fails():
+    # a 12 us ready delay leaves the short wakes unreleased
+    bad = failed(judge(synthetic(ready_us=12)))
+    assert "+15mV.every_wake_released" in bad
 
 
 def test_plates_signal_complement_that_follows_pr_fails():
