@@ -18,9 +18,9 @@ CORNER ?= tt
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists benchfiles layout layout-png layout-rules diffamp-two-stage test signoff $(BENCHES) clean
+.PHONY: all netlists benchfiles layout layout-png layout-rules model diffamp-two-stage test signoff $(BENCHES) clean
 
-all: netlists benchfiles layout
+all: netlists benchfiles layout model
 
 netlists: $(NETLISTS)
 
@@ -56,6 +56,13 @@ build/bench/loop_top.inc: spice/akagate.sp $(NETLISTS) scripts/loop_netlist.py s
 build/bench/supply_vds.inc: benches/supply.sp spice/akagate.sp $(NETLISTS) scripts/mos_vds.py scripts/fixture_nodes.py
 	mkdir -p build/bench
 	$(PYTHON) scripts/mos_vds.py $< spice/akagate.sp $(NETLISTS) $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
+# Verilog-A model of the amplifier
+model: build/model/akagate.osdi
+
+build/model/akagate.osdi: model/akagate.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Magic leaves EXTBlock out of its GDS, so the rppd marker is added afterwards
 layout: build/gds/akagate_fgbuf.gds

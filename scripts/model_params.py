@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+"""Parameters of the Verilog-A model (model/akagate.va) from block runs at one corner.
+
+usage: model_params.py FOLDER
+
+The corner and the cells come from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, as
+signoff sets them for a command bench. Each deck of benches/model runs in a folder of its
+own under FOLDER, and FOLDER/akagate_model.inc receives the model card akagate_fit.
+Any failed run or unreadable record stops the script with a non-zero exit.
+"""
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
+FAILED = re.compile(r"^\s*(Error|error:)|simulation\(s\) aborted|no simulations run", re.M)
+
+# plate switch resistance; the plates move by millivolts in a nominal wake, so it is set,
+# not fitted
+R_PLATE = 300.0
+
+
+class RunError(Exception):
+    pass
+
+
+def corner():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise RunError(f"no corner from signoff: {error}") from None
+    for path in (header, netlist):
+        if not pathlib.Path(path).is_file():
+            raise RunError(f"missing {path}")
+    return header, netlist, vdd
+
+
+def spiceinit(folder, osdi=None):
+    """The kit's .spiceinit beside a deck, with the model's library when it is used."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    if osdi is not None:
+        text += f"\nosdi '{osdi}'\n"
+    (folder / ".spiceinit").write_text(text)
+
+
+def ngspice(deck, folder, include, osdi=None, name="blocks.inc"):
+    """Run one deck in its folder with include written as the file that it includes
+    (name); return what it echoed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(include)
+    spiceinit(folder, osdi)
+    if deck.parent != folder:
+        shutil.copy(deck, folder / deck.name)
+    environment = dict(os.environ, PDK="ihp-sg13g2",
+                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              stdout=handle, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if code != 0 or FAILED.search(text):
+        raise RunError(f"{deck.name} failed at this corner, see {log}")
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def figure(values, name, deck):
+    if name not in values:
+        raise RunError(f"{deck} printed no {name}")
+    return values[name]
+
+
+def expanded(path, depth=0):
+    """A netlist with its .include lines replaced by the files they name."""
+    if depth > 4:
+        raise RunError(f"{path}: includes nested too deep")
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+[\"']?([^\"'\s]+)", line, re.IGNORECASE)
+        if match:
+            lines.append(expanded(pathlib.Path(path).parent / match.group(1), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def capacitors(netlist, folder, include):
+    """Cs, Ca, Cc, Cb and the Miller capacitors, summed over their units by net pair."""
+    text = expanded(netlist)
+    buffer = measure.capacitor_groups(text, "akagate_fgbuf")
+    stage = measure.capacitor_groups(text, "akagate_diffamp")
+    wanted = {
+        "cs": [buffer, ("fgp", "xs")],
+        "ca": [buffer, ("fgn", "xa")],
+        "cc": [buffer, ("fgn", "xc")],
+        "cbp": [buffer, ("fgp", "ref")],
+        "cbn": [buffer, ("fgn", "ref")],
+        "cm_buf": [buffer, ("mil", "x")],
+        "cm_diff": [stage, ("out", "stage1")],
+    }
+    sizes = set()
+    for name, (groups, pair) in wanted.items():
+        if pair not in groups:
+            raise RunError(f"no cap_cmim between {pair[0]} and {pair[1]} for {name}")
+        sizes.update(groups[pair])
+
+    # one unit of each size at the corner, from its current at 100 kHz
+    lines = ["cap_cmim units of the capacitor array at the corner", ".include blocks.inc",
+             "vdrive drive 0 dc 0 ac 1"]
+    order = sorted(sizes)
+    for index, (width, length) in enumerate(order):
+        lines.append(f"vsense{index} drive top{index} 0")
+        lines.append(f"xunit{index} top{index} 0 cap_cmim w={width:.6g} l={length:.6g} m=1")
+    lines += [".control", "set num_threads=1", "ac lin 1 100k 100k"]
+    for index in range(len(order)):
+        lines.append(f"let c{index} = imag(i(vsense{index}))/(2*pi*100k)")
+        lines.append(f'echo "c{index} = $&c{index}"')
+    lines += [".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "units.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    values = ngspice(deck, folder, include)
+    unit = {size: abs(figure(values, f"c{index}", "units.sp")) for index, size in enumerate(order)}
+
+    result = {}
+    for name, (groups, pair) in wanted.items():
+        result[name] = sum(unit[size] for size in groups[pair])
+    result["cb"] = 0.5 * (result.pop("cbp") + result.pop("cbn"))
+    return result
+
+
+def bias(folder, include, vdd):
+    ngspice(DECKS / "bias.sp", folder, include)
+    record = measure.read_wrdata(folder / "bias.dat", ["time", "mirror", "v(rdy)", "v(vfg)",
+                                                       "v(ref)", "supply"])
+    time = record["time"]
+    final = measure.mean_between(time, record["mirror"], 7e-6, 8e-6)
+    start = measure.crossing(time, record["mirror"], 0.9 * final, "rise", after=1e-6) - 1e-6
+    ready = measure.crossing(time, record["v(rdy)"], 0.5 * vdd, "rise", after=1.5e-6) - 1.5e-6
+    # vfg as the gates see it, boosted and settled before the release
+    vfg = measure.mean_between(time, record["v(vfg)"], 4.5e-6, 5e-6)
+    ref = measure.mean_between(time, record["v(ref)"], 4.5e-6, 5e-6)
+    return {
+        "t_start": start,
+        "t_ready": ready,
+        "vfg_ratio": vfg / ref,
+        "i_bias_active": measure.mean_between(time, record["supply"], 7e-6, 8e-6),
+        "i_bias_down": measure.mean_between(time, record["supply"], 0.5e-6, 0.9e-6),
+    }
+
+
+def network(folder, include):
+    values = ngspice(DECKS / "rnet.sp", folder, include)
+    current = {name: figure(values, name, "rnet.sp")
+               for name in ("i_o1", "i_o2", "i_p", "i_n", "i_out", "i_ref")}
+    # node voltages of benches/model/rnet.sp
+    o1, o2, p, n, out, ref = 0.70, 0.50, 0.30, 0.28, 0.90, 0.60
+    r3p = (o1 - p) / -current["i_o1"]
+    r3n = (o2 - n) / -current["i_o2"]
+    r4p = (ref - p) / -current["i_ref"]
+    r4n = (out - n) / -current["i_out"]
+    # what reaches p and n and leaves through R5 into the shared return
+    i5p = (o1 - p) / r3p + (ref - p) / r4p - current["i_p"]
+    i5n = (o2 - n) / r3n + (out - n) / r4n - current["i_n"]
+    if i5p <= i5n or i5p + i5n <= 0:
+        raise RunError("rnet.sp: the return currents give no R5")
+    r5 = (p - n) / (i5p - i5n)
+    ret = p - i5p * r5
+    return {"r3": 0.5 * (r3p + r3n), "r4": 0.5 * (r4p + r4n), "r5": r5,
+            "r_ret": ret / (i5p + i5n)}
+
+
+def two_pole(freq, response, beta):
+    """a0, unity-gain frequency and second pole of a two-pole fit that matches the
+    response in gain and phase where the loop of feedback factor beta crosses unity."""
+    loop = measure.ac_response(freq, beta * response)
+    crossover = loop["unity_hz"]
+    excess = 90.0 - loop["phase_margin_deg"]
+    if excess <= 0.5:
+        raise RunError(f"no second pole below {crossover:.3g} Hz (phase margin "
+                       f"{loop['phase_margin_deg']:.1f} deg)")
+    pole = crossover / math.tan(math.radians(excess))
+    unity = crossover / beta * math.sqrt(1.0 + (crossover / pole) ** 2)
+    return {"a0": abs(response[0]), "ugf": unity, "p2": pole,
+            "crossover": crossover, "margin": loop["phase_margin_deg"]}
+
+
+def buffer(folder, include, caps):
+    ca, cc, cb = caps["ca"], caps["cc"], caps["cb"]
+    # closed-loop load of Ca and Cc on an output, the other output held
+    cfb = (ca * (cc + cb) + cc * (ca + cb)) / (ca + cc + cb)
+    values = ngspice(DECKS / "fgbuf_ac.sp", folder, include + f".param cfb = {cfb:.6g}\n")
+    gate = measure.read_wrdata(folder / "fgbuf_gate.dat", ["frequency", "c_re", "c_im"])
+    index = int(np.argmin(abs(gate["frequency"] - 1e4)))
+    frequency = gate["frequency"][index]
+    # antiphase drive of 0.5 V on each gate through its reset switch to vfg
+    node = -gate["c_im"][index] / (2 * math.pi * frequency * 0.5)
+    cg = node - caps["cs"] - cb
+    if cg <= 0:
+        raise RunError(f"fgbuf_ac.sp: gate capacitance {cg:.3g} F")
+    r_gate = 0.5 / abs(gate["c_re"][index])
+
+    open_loop = measure.read_wrdata(folder / "fgbuf_open.dat", ["frequency", "h_re", "h_im"])
+    response = open_loop["h_re"] + 1j * open_loop["h_im"]
+    # the common-mode loop of both buffers closes through Ca and Cc, the faster of the two
+    beta = (ca + cc) / (ca + cc + cb + cg)
+    fit = two_pole(open_loop["frequency"], response, beta)
+    return {
+        "cg": cg, "r_gate": r_gate, "a0_buf": fit["a0"], "ugf_buf": fit["ugf"],
+        "p2_buf": fit["p2"], "cfb": cfb,
+        "i_buf_active": figure(values, "i_active", "fgbuf_ac.sp"),
+        "i_buf_down": figure(values, "i_down", "fgbuf_ac.sp"),
+    }
+
+
+def buffer_steps(folder, include, vdd):
+    ngspice(DECKS / "fgbuf_tran.sp", folder, include)
+    record = measure.read_wrdata(folder / "fgbuf_tran.dat", ["time", "v(out)", "v(gr)"])
+    time, out = record["time"], record["v(out)"]
+    release = measure.crossing(time, record["v(gr)"], 0.5 * vdd, "fall", after=1.5e-6)
+    balance = float(np.interp(release - 20e-9, time, out))
+    # benches/model/fgbuf_tran.sp steps the plus input down at 8 us and up at 11 us
+    down = (time >= 8e-6) & (time < 11e-6)
+    up = time >= 11e-6
+    fall = measure.slew_rate(time[down], out[down])
+    rise = measure.slew_rate(time[up], out[up])
+    if fall >= 0 or rise <= 0:
+        raise RunError("fgbuf_tran.sp: the output did not follow the input steps")
+    return {"v_bal": balance, "slew_buf": 0.5 * (rise - fall), "t_release": release}
+
+
+def closed_loop_fit(freq, gain, beta):
+    """Unity-gain frequency and second pole of a two-pole amplifier whose loop of feedback
+    factor beta gives the closed-loop response gain; fitted up to the -3 dB frequency,
+    the band that sets the settling."""
+    low = gain[0]
+    edge = measure.ac_response(freq, gain / abs(low) * math.sqrt(2.0) * 1.000001)["unity_hz"]
+    band = freq <= edge
+    if band.sum() < 5:
+        raise RunError("too few points below the closed-loop -3 dB frequency")
+    # low/gain - 1 = s/(beta wu) + s^2/(beta wu p2) for real wu and p2
+    s = 2j * math.pi * freq[band]
+    error = low / gain[band] - 1.0
+    matrix = np.vstack([np.concatenate([s.real, s.imag]),
+                        np.concatenate([(s * s).real, (s * s).imag])]).T
+    target = np.concatenate([error.real, error.imag])
+    first, second = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    if first <= 0 or second <= 0:
+        raise RunError("the closed-loop response gives no two-pole fit")
+    return {"ugf": 1.0 / (2 * math.pi * first * beta), "p2": first / (2 * math.pi * second),
+            "f3db": edge}
+
+
+def stage(folder, include, net):
+    values = ngspice(DECKS / "diffamp_ac.sp", folder / "ac", include)
+    open_loop = measure.read_wrdata(folder / "ac" / "diffamp_open.dat",
+                                    ["frequency", "h_re", "h_im"])
+    a0 = abs(open_loop["h_re"][0] + 1j * open_loop["h_im"][0])
+
+    # the network's own capacitance shapes the loop in place, so the unity-gain frequency
+    # and second pole come from the closed-loop response with it
+    ngspice(DECKS / "diffamp_tran.sp", folder / "tran", include)
+    loop = measure.read_wrdata(folder / "tran" / "diffamp_loop.dat",
+                               ["frequency", "g_re", "g_im"])
+    beta = 1.0 / (1.0 + net["r4"] / net["r3"] + net["r4"] / net["r5"])
+    fit = closed_loop_fit(loop["frequency"], loop["g_re"] + 1j * loop["g_im"], beta)
+
+    record = measure.read_wrdata(folder / "tran" / "diffamp_tran.dat", ["time", "v(out)"])
+    time, out = record["time"], record["v(out)"]
+    # benches/model/diffamp_tran.sp swings the output up at 3 us and down at 6 us
+    up = (time >= 3e-6) & (time < 6e-6)
+    down = time >= 6e-6
+    rise = measure.slew_rate(time[up], out[up])
+    fall = measure.slew_rate(time[down], out[down])
+    if fall >= 0 or rise <= 0:
+        raise RunError("diffamp_tran.sp: the output did not follow the steps")
+    return {
+        "a0_diff": a0, "ugf_diff": fit["ugf"], "p2_diff": fit["p2"],
+        "slew_diff": 0.5 * (rise - fall),
+        "out_low": float(out[time >= 1e-6].min()), "out_high": float(out.max()),
+        "i_diff_active": figure(values, "i_active", "diffamp_ac.sp"),
+        "i_diff_down": figure(values, "i_down", "diffamp_ac.sp"),
+    }
+
+
+CARD = ["t_start", "t_ready", "vfg_ratio", "cs", "ca", "cc", "cb", "cg", "r_gate",
+        "r_plate", "r_ret", "a0_buf", "ugf_buf", "p2_buf", "slew_buf", "cm_buf", "v_bal",
+        "a0_diff", "ugf_diff", "p2_diff", "slew_diff", "cm_diff", "r3", "r4", "r5",
+        "out_low", "out_high", "i_active", "i_down"]
+
+
+def parameters(folder):
+    header, netlist, vdd = corner()
+    include = f".include {header}\n.include {netlist}\n"
+    values = {"r_plate": R_PLATE}
+    caps = capacitors(netlist, folder / "units", include)
+    values.update(caps)
+    values.update(bias(folder / "bias", include, vdd))
+    net = network(folder / "rnet", include)
+    values.update(net)
+    values.update(buffer(folder / "fgbuf_ac", include, caps))
+    values.update(buffer_steps(folder / "fgbuf_tran", include, vdd))
+    values.update(stage(folder / "diffamp", include, net))
+    values["i_active"] = (values["i_bias_active"] + 2 * values["i_buf_active"]
+                          + values["i_diff_active"])
+    values["i_down"] = values["i_bias_down"] + 2 * values["i_buf_down"] + values["i_diff_down"]
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise RunError(f"{name} is {value}")
+    return values
+
+
+def write_card(values, path, label):
+    lines = [f"* model card from the block runs of scripts/model_params.py, {label}",
+             ".model akagate_fit akagate_model ("]
+    lines += [f"+ {name}={values[name]:.6g}" for name in CARD]
+    lines.append("+ )")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    folder = pathlib.Path(argv[1]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        values = parameters(folder)
+    except (RunError, ValueError) as error:
+        sys.exit(f"model_params: {error}")
+    label = f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
+    write_card(values, folder / "akagate_model.inc", label)
+    with open(folder / "parameters.txt", "w") as handle:
+        for name in sorted(values):
+            handle.write(f"{name} {values[name]:.6g}\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
