@@ -23,7 +23,9 @@ RTL = ROOT / "rtl" / "akagate_ctrl.sv"
 RESET_TB = ROOT / "benches" / "ctrl_reset_tb.sv"
 MODEL_PARAMS = ROOT / "scripts" / "model_params.py"
 MODEL_OSDI = ROOT / "build" / "model" / "akagate.osdi"
-KIT_SPICEINIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_SPICEINIT = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+KIT_ENVIRONMENT = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
 
 US = 1e-6
 NS = 1e-9
@@ -70,7 +72,7 @@ SWITCH_LOAD = "0.3p"
 PIN_LOAD = "5f"
 DAC_EDGE = "0.5n"
 # one gate delay for the RTL's interlock in cosimulation
-GATE_DELAY = "#1"
+GATE_DELAY = "#2"
 
 WAVES = ["en", "rst", "rdy"] + OUTPUTS + ["out", "ref", "inp", "inn"]
 
@@ -95,9 +97,10 @@ class Checks:
                 for name, passed, detail in self.items]
 
 
-def run(command, log, cwd):
+def run(command, log, cwd, environment=None):
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment)
     if result.returncode != 0:
         raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {log}")
 
@@ -191,7 +194,11 @@ def deck(vdiff, vdd, header, netlist, params, osdi, image):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(f"v({name})" for name in WAVES),
-        f"tran 0.1n {STOP_US}u 0 10n",
+        "* Keep the history of every event node. Saving the analog vectors alone dropped",
+        "* it, and a time step retried after the logic's first outputs then lost the first",
+        "* change of psb in one run.",
+        "esave all",
+        f"tran 0.1n {STOP_US}u 0 1n",
         "wrdata waves.txt " + " ".join(f"v({name})" for name in WAVES),
         "rusage totalcputime",
         ".endc",
@@ -433,10 +440,9 @@ def check_run(waves, vdd, vdiff, checks):
 
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    if KIT_SPICEINIT.exists():
-        shutil.copy(KIT_SPICEINIT, folder / ".spiceinit")
+    shutil.copy(KIT_SPICEINIT, folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
-    run(["ngspice", "-b", "run.sp"], folder / "run.log", folder)
+    run(["ngspice", "-b", "run.sp"], folder / "run.log", folder, KIT_ENVIRONMENT)
     log = (folder / "run.log").read_text(errors="replace")
     if re.search(r"^(Error|ERROR)|simulation\(s\) aborted|doAnalyses: ", log, re.M):
         raise BenchError(f"ngspice reported an error, see {folder / 'run.log'}")
