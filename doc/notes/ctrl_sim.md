@@ -72,7 +72,7 @@ The figures moved as expected on copies of the RTL broken on purpose, each run b
 | balance released with the internal reset (bal = reset) | 12 | 82 | release_order at all six releases, both inputs |
 | internal reset without bias-ready (reset = hold) | 34 | 86 | release_order, release_after_ready, reset_order at the short pulses, no_uncaused_switching, and the output after the RST and EN-low pulses 0.58 % to 0.61 % off its final value |
 
-The second copy is the planted fault release_before_ready (tests/faults/ctrlsim.patch), which fails the row logic_bench.
+The second copy is the planted fault release_before_ready (tests/faults/ctrlsim.patch). Applied with `patch -p1` to a copy of the project, rebuilt with `make all` and run with the same `signoff sim` command in that copy, it gave the same 34 failures in 86 checks, so the row logic_bench is missed. The faults check of `signoff run` was not run for this note.
 
 ## Cosimulation notes
 
