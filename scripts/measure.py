@@ -207,14 +207,21 @@ def _gain_phase(freq, h):
     return freq, 20 * np.log10(np.abs(h)), np.degrees(np.unwrap(np.angle(h)))
 
 
-def ac_response(freq, h):
-    """Bandwidth and stability figures of an open-loop response on an increasing grid."""
-    freq, gain_db, phase = _gain_phase(freq, h)
-    dc_db = gain_db[0]
-    f3db = _down_crossing(freq, gain_db, dc_db - 10 * math.log10(2))
-    unity = _down_crossing(freq, gain_db, 0.0)
+def bandwidth(freq, h):
+    """First frequency where the gain falls 3 dB below its value at the lowest frequency."""
+    freq, gain_db, _ = _gain_phase(freq, h)
+    f3db = _down_crossing(freq, gain_db, gain_db[0] - 10 * math.log10(2))
     if f3db is None:
         raise ValueError("the gain never falls 3 dB below its low-frequency value inside the grid")
+    return float(f3db)
+
+
+def ac_response(freq, h):
+    """Bandwidth and stability figures of an open-loop response on an increasing grid."""
+    f3db = bandwidth(freq, h)
+    freq, gain_db, phase = _gain_phase(freq, h)
+    dc_db = gain_db[0]
+    unity = _down_crossing(freq, gain_db, 0.0)
     if unity is None:
         raise ValueError("the gain never falls through 1 inside the grid")
 

@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from measure import (ac_response, capacitor_groups, cmrr_db, crossing, gain_phase_at,  # noqa: E402
+from measure import (ac_response, bandwidth, capacitor_groups, cmrr_db, crossing, gain_phase_at,  # noqa: E402
                      integrated_noise, mean_between, read_wrdata, settling_time, slew_rate, worst)
 
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -302,6 +302,17 @@ def test_ac_response_raises_without_crossings():
         ac_response(short, poles(short, 1000, 100.0))
     with pytest.raises(ValueError):
         ac_response(FREQ[::-1], poles(FREQ[::-1], 1000, 100.0))
+
+
+def test_bandwidth_of_closed_loop_responses():
+    assert bandwidth(FREQ, poles(FREQ, 20.0, 3e5)) == pytest.approx(3e5, rel=1e-4)
+    assert bandwidth(FREQ, poles(FREQ, 0.5, 3e5)) == pytest.approx(3e5, rel=1e-4)
+    # two equal poles: 3 dB down where each pole gives 1.5 dB
+    assert bandwidth(FREQ, poles(FREQ, 20.0, 1e4, 1e4)) == pytest.approx(1e4 * math.sqrt(math.sqrt(2) - 1),
+                                                                         rel=1e-4)
+    short = np.logspace(0, 3, 31)
+    with pytest.raises(ValueError):
+        bandwidth(short, poles(short, 20.0, 1e5))
 
 
 def test_gain_phase_at_known_points():
