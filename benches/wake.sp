@@ -54,6 +54,8 @@ rload out ref 100k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(ref) v(inp) v(inn) v(xdut.vfg) v(xdut.gr) i(vmirror)
 let wake = vector(2)
 let final = vector(2)
@@ -81,6 +83,12 @@ while k < 2
   end
   let vo = v(out) - v(ref)
   let vi = v(inp) - v(inn)
+  * the output record for the datasheet curves (scripts/curves.py)
+  if k = 0
+    wrdata wake_plus.txt vo
+  else
+    wrdata wake_minus.txt vo
+  end
   meas tran fin avg vo from=11u to=13u
   meas tran din avg vi from=11u to=13u
   meas tran early avg vo from=11u to=11.5u
