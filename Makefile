@@ -18,7 +18,7 @@ CORNER ?= tt
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists benchfiles layout layout-png layout-rules diffamp-two-stage test signoff $(BENCHES) clean
+.PHONY: all netlists benchfiles layout layout-png layout-rules diffamp-two-stage curves test signoff $(BENCHES) clean
 
 all: netlists benchfiles layout
 
@@ -46,6 +46,10 @@ build/spice/akagate_ctrl.sp: build/ctrl/akagate_ctrl.json scripts/ctrl_spice.py
 build/bench/%_nodes.inc build/bench/%_restart.inc: benches/%.sp spice/akagate.sp $(NETLISTS) scripts/fixture_nodes.py
 	mkdir -p build/bench
 	$(PYTHON) scripts/fixture_nodes.py $< spice/akagate.sp $(NETLISTS) $(filter build/bench/%_top.inc,$^) build/bench/$*_nodes.inc build/bench/$*_restart.inc
+
+build/bench/curves/%_nodes.inc build/bench/curves/%_restart.inc: benches/curves/%.sp spice/akagate.sp $(NETLISTS) scripts/fixture_nodes.py
+	mkdir -p build/bench/curves
+	$(PYTHON) scripts/fixture_nodes.py $< spice/akagate.sp $(NETLISTS) build/bench/curves/$*_nodes.inc build/bench/curves/$*_restart.inc
 
 build/bench/loop_nodes.inc build/bench/loop_restart.inc: build/bench/loop_top.inc
 
@@ -105,6 +109,20 @@ diffamp-two-stage: $(DIFFAMP_CORNERS:%=build/diffamp/%/diffamp_corner.inc) build
 	    sed -n "s/^\([a-z0-9_.]* = .*\)/$$corner \1/p" build/diffamp/$$corner/$$deck.log; \
 	  done; \
 	done
+
+# datasheet curves, outside CI: plots in doc/, tables and summary.md in build/curves/
+# the Verilog-A model's linearity curve joins CURVES when the model and its bench are built
+CURVES := wake gain cmrr noise gain_cm
+CURVE_DECKS := gain_sweep cmrr_sweep noise_sweep
+CURVE_BENCHFILES := $(CURVE_DECKS:%=build/bench/curves/%_nodes.inc) $(CURVE_DECKS:%=build/bench/curves/%_restart.inc)
+
+curves: all $(CURVE_BENCHFILES)
+	rm -rf build/curves
+	@for run in $(CURVES); do \
+	  $(PYTHON) scripts/curves.py simulate $$run || exit 1; \
+	  $(PYTHON) scripts/bench_cpu.py build/curves/$$run || exit 1; \
+	done
+	$(PYTHON) scripts/curves.py plot
 
 clean:
 	rm -rf build
