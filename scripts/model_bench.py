@@ -44,7 +44,13 @@ def wake(folder):
         time, out = record["time"], record["vo"]
         final = measure.mean_between(time, out, 11e-6, 13e-6)
         finals[sign] = (final, measure.mean_between(time, record["vi"], 11e-6, 13e-6))
-        times[sign] = measure.settling_time(time, out, final, 1e-3 * abs(final), EN_RISE)
+        band = 1e-3 * abs(final)
+        if abs(out[-1] - final) > band:
+            # still outside the band at the end of the record: the wake takes at least
+            # the whole record, which is what the row is shown
+            times[sign] = time[-1] - EN_RISE
+        else:
+            times[sign] = measure.settling_time(time, out, final, band, EN_RISE)
     gain = (finals["plus"][0] - finals["minus"][0]) / (finals["plus"][1] - finals["minus"][1])
     return measure.worst(times, "max")[1], gain
 
@@ -59,6 +65,7 @@ def main():
         values = model_params.parameters(folder / "params")
         card = folder / "params" / "akagate_model.inc"
         model_params.write_card(values, card, f"corner {os.environ.get('SIGNOFF_CORNER')}")
+        model_params.write_table(values, folder / "params" / "parameters.txt")
 
         model_params.ngspice(WAKE, folder / "model_wake", dut(include, card), OSDI, "dut.inc")
         model_time, model_gain = wake(folder / "model_wake")

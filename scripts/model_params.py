@@ -183,27 +183,10 @@ def network(folder, include):
             "r_ret": ret / (i5p + i5n)}
 
 
-def two_pole(freq, response, beta):
-    """a0, unity-gain frequency and second pole of a two-pole fit that matches the
-    response in gain and phase where the loop of feedback factor beta crosses unity."""
-    loop = measure.ac_response(freq, beta * response)
-    crossover = loop["unity_hz"]
-    excess = 90.0 - loop["phase_margin_deg"]
-    if excess <= 0.5:
-        raise RunError(f"no second pole below {crossover:.3g} Hz (phase margin "
-                       f"{loop['phase_margin_deg']:.1f} deg)")
-    pole = crossover / math.tan(math.radians(excess))
-    unity = crossover / beta * math.sqrt(1.0 + (crossover / pole) ** 2)
-    return {"a0": abs(response[0]), "ugf": unity, "p2": pole,
-            "crossover": crossover, "margin": loop["phase_margin_deg"]}
-
-
 def buffer(folder, include, caps):
     ca, cc, cb = caps["ca"], caps["cc"], caps["cb"]
-    # closed-loop load of Ca and Cc on an output, the other output held
-    cfb = (ca * (cc + cb) + cc * (ca + cb)) / (ca + cc + cb)
-    values = ngspice(DECKS / "fgbuf_ac.sp", folder, include + f".param cfb = {cfb:.6g}\n")
-    gate = measure.read_wrdata(folder / "fgbuf_gate.dat", ["frequency", "c_re", "c_im"])
+    values = ngspice(DECKS / "fgbuf_ac.sp", folder / "ac", include)
+    gate = measure.read_wrdata(folder / "ac" / "fgbuf_gate.dat", ["frequency", "c_re", "c_im"])
     index = int(np.argmin(abs(gate["frequency"] - 1e4)))
     frequency = gate["frequency"][index]
     # antiphase drive of 0.5 V on each gate through its reset switch to vfg
@@ -212,15 +195,18 @@ def buffer(folder, include, caps):
     if cg <= 0:
         raise RunError(f"fgbuf_ac.sp: gate capacitance {cg:.3g} F")
     r_gate = 0.5 / abs(gate["c_re"][index])
+    open_loop = measure.read_wrdata(folder / "ac" / "fgbuf_open.dat",
+                                    ["frequency", "h_re", "h_im"])
+    a0 = abs(open_loop["h_re"][0] + 1j * open_loop["h_im"][0])
 
-    open_loop = measure.read_wrdata(folder / "fgbuf_open.dat", ["frequency", "h_re", "h_im"])
-    response = open_loop["h_re"] + 1j * open_loop["h_im"]
-    # the common-mode loop of both buffers closes through Ca and Cc, the faster of the two
+    # unity-gain frequency and second pole from the loop closed through Ca and Cc
+    ngspice(DECKS / "fgbuf_loop.sp", folder / "loop", include)
+    loop = measure.read_wrdata(folder / "loop" / "fgbuf_loop.dat", ["frequency", "g_re", "g_im"])
     beta = (ca + cc) / (ca + cc + cb + cg)
-    fit = two_pole(open_loop["frequency"], response, beta)
+    fit = closed_loop_fit(loop["frequency"], loop["g_re"] + 1j * loop["g_im"], beta)
     return {
-        "cg": cg, "r_gate": r_gate, "a0_buf": fit["a0"], "ugf_buf": fit["ugf"],
-        "p2_buf": fit["p2"], "cfb": cfb,
+        "cg": cg, "r_gate": r_gate, "a0_buf": a0, "ugf_buf": fit["ugf"],
+        "p2_buf": fit["p2"],
         "i_buf_active": figure(values, "i_active", "fgbuf_ac.sp"),
         "i_buf_down": figure(values, "i_down", "fgbuf_ac.sp"),
     }
@@ -331,6 +317,12 @@ def write_card(values, path, label):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_table(values, path):
+    with open(path, "w") as handle:
+        for name in sorted(values):
+            handle.write(f"{name} {values[name]:.6g}\n")
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
@@ -342,9 +334,7 @@ def main(argv):
         sys.exit(f"model_params: {error}")
     label = f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
     write_card(values, folder / "akagate_model.inc", label)
-    with open(folder / "parameters.txt", "w") as handle:
-        for name in sorted(values):
-            handle.write(f"{name} {values[name]:.6g}\n")
+    write_table(values, folder / "parameters.txt")
 
 
 if __name__ == "__main__":

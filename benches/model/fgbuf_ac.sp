@@ -1,11 +1,9 @@
-akagate_fgbuf open-loop response and gate capacitance, for the model's parameters
+akagate_fgbuf dc gain, gate capacitance and supply current, for the model's parameters
 * the bias cell supplies VBP and vfg; the difference network loads the output
 * the gates are driven in antiphase through 1 F and pinned at DC through 1e9 H: the plus gate
 * at vfg, the minus gate on a servo that holds the output at REF, so the response is
 * gate-referred; the servo is off in the reset state, where both gates sit on vfg
-* the plates stay on REF, so no drive reaches the output through Ca and Cc; cfb, written
-* by scripts/model_params.py into blocks.inc, stands in for the load that the feedback
-* capacitors put on the output in the closed loop
+* the plates stay on REF, so no drive reaches the output through Ca and Cc
 
 .include blocks.inc
 
@@ -38,7 +36,6 @@ rins inss ins 5k
 xb vdd 0 ins out ref out vbp vfg gr pr prb ps psb bal pdb out akagate_fgbuf
 xnet 0 out ref p n ref ref pdb akagate_rnet
 cw_out out 0 60f
-cfb out ref {cfb}
 
 * gate drive
 eservo servo vfg out ref {active}
@@ -53,11 +50,11 @@ vdriven driven 0 dc 0 ac 0.5 180
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* released: open-loop response and supply current
+* released: open-loop dc gain and supply current
 op
 let i_active = -i(vdd)
 echo "i_active = $&i_active"
-ac dec 20 10 1g
+ac dec 10 10 100
 let h_re = real(v(out))
 let h_im = imag(v(out))
 wrdata fgbuf_open.dat h_re h_im
