@@ -48,7 +48,8 @@ module akagate_model(vdd, vss, inp, inn, ref, out, pd, hold, gr, pr, ps, bal, rd
     parameter real slew_buf = 5e6 from (0:inf);
     parameter real cm_buf = 3e-12 from (0:inf);
     parameter real v_bal = 0.65;
-    parameter real t_bal = 0.5e-6 from (0:inf);
+    parameter real t_bal = 2e-9 from (0:inf);
+    parameter real r_bal = 5e3 from (0:inf);
 
     // difference stage and its network
     parameter real a0_diff = 3000 from (1:inf);
@@ -153,15 +154,19 @@ module akagate_model(vdd, vss, inp, inn, ref, out, pd, hold, gr, pr, ps, bal, rd
         drive1 = (1.0 - balance)*tail1*tanh(gm1*V(fgp1, fgn1)/max(tail1, 1e-15));
         drive2 = (1.0 - balance)*tail1*tanh(gm1*V(fgp2, fgn2)/max(tail1, 1e-15));
         I(m1, vss) <+ ddt(cm_buf*V(m1, vss)) - drive1 + (gm1/a0_buf + g_leak)*(V(m1, vss) - v_bal)
-            + balance*cm_buf/t_bal*(V(m1, vss) - v_bal);
+            + balance*cm_buf/t_bal*(V(m1, vss) - V(o1, vss));
         I(m2, vss) <+ ddt(cm_buf*V(m2, vss)) - drive2 + (gm1/a0_buf + g_leak)*(V(m2, vss) - v_bal)
-            + balance*cm_buf/t_bal*(V(m2, vss) - v_bal);
+            + balance*cm_buf/t_bal*(V(m2, vss) - V(o2, vss));
 
         // second pole and output stage
-        I(q1, vss) <+ ddt(V(q1, vss)/(`M_TWO_PI*p2_buf)) + V(q1, vss) - `rail(V(m1, vss));
-        I(q2, vss) <+ ddt(V(q2, vss)/(`M_TWO_PI*p2_buf)) + V(q2, vss) - `rail(V(m2, vss));
-        I(o1, vss) <+ (running/r_out + g_leak)*(V(o1, vss) - V(q1, vss));
-        I(o2, vss) <+ (running/r_out + g_leak)*(V(o2, vss) - V(q2, vss));
+        I(q1, vss) <+ ddt(V(q1, vss)/(`M_TWO_PI*p2_buf)) + (1.0 - balance)*(V(q1, vss) - `rail(V(m1, vss)))
+            + balance*(V(q1, vss) - V(o1, vss))*1e3;
+        I(q2, vss) <+ ddt(V(q2, vss)/(`M_TWO_PI*p2_buf)) + (1.0 - balance)*(V(q2, vss) - `rail(V(m2, vss)))
+            + balance*(V(q2, vss) - V(o2, vss))*1e3;
+        I(o1, vss) <+ (running*(1.0 - balance)/r_out + g_leak)*(V(o1, vss) - V(q1, vss))
+            + running*balance/r_bal*(V(o1, vss) - v_bal) + ddt(cm_buf*V(o1, vss));
+        I(o2, vss) <+ (running*(1.0 - balance)/r_out + g_leak)*(V(o2, vss) - V(q2, vss))
+            + running*balance/r_bal*(V(o2, vss) - v_bal) + ddt(cm_buf*V(o2, vss));
 
         // difference network: R3 from each buffer, R4 to REF and OUT, R5 to the return switch
         I(o1, p) <+ V(o1, p)/r3;
