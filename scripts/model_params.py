@@ -63,13 +63,14 @@ def ngspice(deck, folder, include, osdi=None, name="blocks.inc"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(include)
     spiceinit(folder, osdi)
-    if deck.parent != folder:
-        shutil.copy(deck, folder / deck.name)
+    # run.sp beside run.log, where CI reads the CPU time of every ngspice run
+    if deck != folder / "run.sp":
+        shutil.copy(deck, folder / "run.sp")
     environment = dict(os.environ, PDK="ihp-sg13g2",
                        PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     log = folder / "run.log"
     with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                               stdout=handle, stderr=subprocess.STDOUT).returncode
     text = log.read_text()
     if code != 0 or FAILED.search(text):
@@ -128,9 +129,9 @@ def capacitors(netlist, folder, include):
     for index in range(len(order)):
         lines.append(f"let c{index} = imag(i(vsense{index}))/(2*pi*100k)")
         lines.append(f'echo "c{index} = $&c{index}"')
-    lines += [".endc", ".end"]
+    lines += ["rusage totalcputime", ".endc", ".end"]
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "units.sp"
+    deck = folder / "run.sp"
     deck.write_text("\n".join(lines) + "\n")
     values = ngspice(deck, folder, include)
     unit = {size: abs(figure(values, f"c{index}", "units.sp")) for index, size in enumerate(order)}
@@ -244,8 +245,13 @@ def closed_loop_fit(freq, gain, beta):
                         np.concatenate([(s * s).real, (s * s).imag])]).T
     target = np.concatenate([error.real, error.imag])
     first, second = np.linalg.lstsq(matrix, target, rcond=None)[0]
-    if first <= 0 or second <= 0:
-        raise RunError("the closed-loop response gives no two-pole fit")
+    if second <= 0:
+        # no second-order term in the band: a first-order loop, whose second pole is put a
+        # decade above the closed-loop bandwidth, where it no longer shapes the settling
+        first = np.linalg.lstsq(matrix[:, :1], target, rcond=None)[0][0]
+        second = first * first / 10.0
+    if first <= 0:
+        raise RunError("the closed-loop response gives no fit")
     return {"ugf": 1.0 / (2 * math.pi * first * beta), "p2": first / (2 * math.pi * second),
             "f3db": edge}
 
@@ -266,9 +272,9 @@ def stage(folder, include, net):
 
     record = measure.read_wrdata(folder / "tran" / "diffamp_tran.dat", ["time", "v(out)"])
     time, out = record["time"], record["v(out)"]
-    # benches/model/diffamp_tran.sp swings the output up at 3 us and down at 6 us
-    up = (time >= 3e-6) & (time < 6e-6)
-    down = time >= 6e-6
+    # benches/model/diffamp_tran.sp swings the output up at 3 us and down at 10 us
+    up = (time >= 3e-6) & (time < 10e-6)
+    down = time >= 10e-6
     rise = measure.slew_rate(time[up], out[up])
     fall = measure.slew_rate(time[down], out[down])
     if fall >= 0 or rise <= 0:

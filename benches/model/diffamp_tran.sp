@@ -21,9 +21,9 @@ xbias vdd 0 pd hold boost ref vbp vfg rdy akagate_bias
 cw_vfg vfg 0 80f
 vpdb pdb 0 {vsup}
 
-vo1 o1s 0 dc {half+0.0375} ac 0.5 pwl(0 {half-0.075} 3u {half-0.075} 3.002u {half+0.075} 6u {half+0.075} 6.002u {half-0.075})
+vo1 o1s 0 dc {half+0.0375} ac 0.5 pwl(0 {half-0.075} 3u {half-0.075} 3.002u {half+0.075} 10u {half+0.075} 10.002u {half-0.075})
 ro1 o1s o1 100
-vo2 o2s 0 dc {half-0.0375} ac 0.5 180 pwl(0 {half+0.075} 3u {half+0.075} 3.002u {half-0.075} 6u {half-0.075} 6.002u {half+0.075})
+vo2 o2s 0 dc {half-0.0375} ac 0.5 180 pwl(0 {half+0.075} 3u {half+0.075} 3.002u {half-0.075} 10u {half-0.075} 10.002u {half+0.075})
 ro2 o2s o2 100
 xnet 0 o1 o2 p n out ref pdb akagate_rnet
 xa3 vdd 0 p n out vbp pdb akagate_diffamp
@@ -44,7 +44,7 @@ let g_re = real(v(out))
 let g_im = imag(v(out))
 wrdata diffamp_loop.dat g_re g_im
 save v(out)
-tran 1n 9u 0 10n
+tran 1n 17u 0 10n
 wrdata diffamp_tran.dat v(out)
 rusage totalcputime
 .endc

@@ -32,5 +32,6 @@ echo "i_p = $&i_p"
 echo "i_n = $&i_n"
 echo "i_out = $&i_out"
 echo "i_ref = $&i_ref"
+rusage totalcputime
 .endc
 .end
