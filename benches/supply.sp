@@ -3,6 +3,7 @@ akagate supply current awake and in power-down
 * the REF source current (output load included) is printed and added in iq_pd_total_na
 * the output impedance in power-down comes from a 50 mV step at 60 us in series with the
 * load resistor, as the change of V(OUT) over the change of the current into OUT
+* the input current is the larger of the two pins' currents, awake and in power-down
 
 .include $ROOT/spice/akagate.sp
 
@@ -25,7 +26,9 @@ rens ens en 500
 vrst rsts 0 pwl(0 0 0.5u 0 0.502u {vsup} 1.5u {vsup} 1.502u 0)
 rrsts rsts rst 500
 
-xdut vdd 0 inp inn ref out en rst akagate
+vinp inp inp_pin 0
+vinn inn inn_pin 0
+xdut vdd 0 inp_pin inn_pin ref out en rst akagate
 
 cload out 0 2p
 rload out lref 100k
@@ -51,12 +54,20 @@ meas tran vout_after avg vout from=68u to=70u
 meas tran iout_before avg iout from=55u to=60u
 meas tran iout_after avg iout from=68u to=70u
 let zout_pd_mohm = 1e-6*(vout_after - vout_before)/(iout_after - iout_before)
+meas tran iinp_pd avg i(vinp) from=50u to=60u
+meas tran iinn_pd avg i(vinn) from=50u to=60u
+meas tran iinp_active avg i(vinp) from=11u to=13u
+meas tran iinn_active avg i(vinn) from=11u to=13u
+let iin_pd_pa = 0.5e12*(abs(iinp_pd) + abs(iinn_pd) + abs(abs(iinp_pd) - abs(iinn_pd)))
+let iin_active_pa = 0.5e12*(abs(iinp_active) + abs(iinn_active) + abs(abs(iinp_active) - abs(iinn_active)))
 echo "iq_active_ua = $&iq_active_ua"
 echo "iq_pd_na = $&iq_pd_na"
 echo "iref_pd_na = $&iref_pd_na"
 echo "iref_active_ua = $&iref_active_ua"
 echo "iq_pd_total_na = $&iq_pd_total_na"
 echo "zout_pd_mohm = $&zout_pd_mohm"
+echo "iin_pd_pa = $&iin_pd_pa"
+echo "iin_active_pa = $&iin_active_pa"
 
 * devices across a voltage at the end of power-down
 .include $ROOT/build/bench/supply_vds.inc

@@ -130,6 +130,8 @@ let bias_kick_pct = 100*vecmax(kick)
 let drift_uv_per_us = vecmax(abs(drift))
 let out_plus_mv = 1e3*final[0]
 let out_minus_mv = 1e3*final[1]
+* untrimmed offset referred to the input, from the line through both settled outputs
+let offset_uv = 1e6*(final[0]/gain - input[0])
 echo "gain_db = $&gain_db"
 echo "t_wake_us = $&t_wake_us"
 echo "vfg_err_mv = $&vfg_err_mv"
@@ -143,6 +145,7 @@ if with_pulses > 0.5
   echo "en_pulse_error_pct = $&en_pulse_error_pct"
 end
 echo "out_minus_mv = $&out_minus_mv"
+echo "offset_uv = $&offset_uv"
 * CPU time of the run, read by CI (scripts/bench_cpu.py)
 rusage totalcputime
 .endc
