@@ -54,6 +54,8 @@ rload out ref 100k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(ref) v(inp) v(inn) v(xdut.vfg) v(xdut.gr) i(vmirror)
 let wake = vector(2)
 let final = vector(2)
@@ -81,6 +83,12 @@ while k < 2
   end
   let vo = v(out) - v(ref)
   let vi = v(inp) - v(inn)
+  * the output record for the datasheet curves (scripts/curves.py)
+  if k = 0
+    wrdata wake_plus.txt vo
+  else
+    wrdata wake_minus.txt vo
+  end
   meas tran fin avg vo from=11u to=13u
   meas tran din avg vi from=11u to=13u
   meas tran early avg vo from=11u to=11.5u
@@ -122,6 +130,8 @@ let bias_kick_pct = 100*vecmax(kick)
 let drift_uv_per_us = vecmax(abs(drift))
 let out_plus_mv = 1e3*final[0]
 let out_minus_mv = 1e3*final[1]
+* untrimmed offset referred to the input, from the line through both settled outputs
+let offset_uv = 1e6*(final[0]/gain - input[0])
 echo "gain_db = $&gain_db"
 echo "t_wake_us = $&t_wake_us"
 echo "vfg_err_mv = $&vfg_err_mv"
@@ -135,6 +145,7 @@ if with_pulses > 0.5
   echo "en_pulse_error_pct = $&en_pulse_error_pct"
 end
 echo "out_minus_mv = $&out_minus_mv"
+echo "offset_uv = $&offset_uv"
 * CPU time of the run, read by CI (scripts/bench_cpu.py)
 rusage totalcputime
 .endc

@@ -63,13 +63,14 @@ def ngspice(deck, folder, include, osdi=None, name="blocks.inc"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(include)
     spiceinit(folder, osdi)
-    if deck.parent != folder:
-        shutil.copy(deck, folder / deck.name)
+    # run.sp beside run.log, where CI reads the CPU time of every ngspice run
+    if deck != folder / "run.sp":
+        shutil.copy(deck, folder / "run.sp")
     environment = dict(os.environ, PDK="ihp-sg13g2",
                        PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     log = folder / "run.log"
     with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                               stdout=handle, stderr=subprocess.STDOUT).returncode
     text = log.read_text()
     if code != 0 or FAILED.search(text):
@@ -128,9 +129,9 @@ def capacitors(netlist, folder, include):
     for index in range(len(order)):
         lines.append(f"let c{index} = imag(i(vsense{index}))/(2*pi*100k)")
         lines.append(f'echo "c{index} = $&c{index}"')
-    lines += [".endc", ".end"]
+    lines += ["rusage totalcputime", ".endc", ".end"]
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "units.sp"
+    deck = folder / "run.sp"
     deck.write_text("\n".join(lines) + "\n")
     values = ngspice(deck, folder, include)
     unit = {size: abs(figure(values, f"c{index}", "units.sp")) for index, size in enumerate(order)}
@@ -183,27 +184,10 @@ def network(folder, include):
             "r_ret": ret / (i5p + i5n)}
 
 
-def two_pole(freq, response, beta):
-    """a0, unity-gain frequency and second pole of a two-pole fit that matches the
-    response in gain and phase where the loop of feedback factor beta crosses unity."""
-    loop = measure.ac_response(freq, beta * response)
-    crossover = loop["unity_hz"]
-    excess = 90.0 - loop["phase_margin_deg"]
-    if excess <= 0.5:
-        raise RunError(f"no second pole below {crossover:.3g} Hz (phase margin "
-                       f"{loop['phase_margin_deg']:.1f} deg)")
-    pole = crossover / math.tan(math.radians(excess))
-    unity = crossover / beta * math.sqrt(1.0 + (crossover / pole) ** 2)
-    return {"a0": abs(response[0]), "ugf": unity, "p2": pole,
-            "crossover": crossover, "margin": loop["phase_margin_deg"]}
-
-
 def buffer(folder, include, caps):
     ca, cc, cb = caps["ca"], caps["cc"], caps["cb"]
-    # closed-loop load of Ca and Cc on an output, the other output held
-    cfb = (ca * (cc + cb) + cc * (ca + cb)) / (ca + cc + cb)
-    values = ngspice(DECKS / "fgbuf_ac.sp", folder, include + f".param cfb = {cfb:.6g}\n")
-    gate = measure.read_wrdata(folder / "fgbuf_gate.dat", ["frequency", "c_re", "c_im"])
+    values = ngspice(DECKS / "fgbuf_ac.sp", folder / "ac", include)
+    gate = measure.read_wrdata(folder / "ac" / "fgbuf_gate.dat", ["frequency", "c_re", "c_im"])
     index = int(np.argmin(abs(gate["frequency"] - 1e4)))
     frequency = gate["frequency"][index]
     # antiphase drive of 0.5 V on each gate through its reset switch to vfg
@@ -212,15 +196,18 @@ def buffer(folder, include, caps):
     if cg <= 0:
         raise RunError(f"fgbuf_ac.sp: gate capacitance {cg:.3g} F")
     r_gate = 0.5 / abs(gate["c_re"][index])
+    open_loop = measure.read_wrdata(folder / "ac" / "fgbuf_open.dat",
+                                    ["frequency", "h_re", "h_im"])
+    a0 = abs(open_loop["h_re"][0] + 1j * open_loop["h_im"][0])
 
-    open_loop = measure.read_wrdata(folder / "fgbuf_open.dat", ["frequency", "h_re", "h_im"])
-    response = open_loop["h_re"] + 1j * open_loop["h_im"]
-    # the common-mode loop of both buffers closes through Ca and Cc, the faster of the two
+    # unity-gain frequency and second pole from the loop closed through Ca and Cc
+    ngspice(DECKS / "fgbuf_loop.sp", folder / "loop", include)
+    loop = measure.read_wrdata(folder / "loop" / "fgbuf_loop.dat", ["frequency", "g_re", "g_im"])
     beta = (ca + cc) / (ca + cc + cb + cg)
-    fit = two_pole(open_loop["frequency"], response, beta)
+    fit = closed_loop_fit(loop["frequency"], loop["g_re"] + 1j * loop["g_im"], beta)
     return {
-        "cg": cg, "r_gate": r_gate, "a0_buf": fit["a0"], "ugf_buf": fit["ugf"],
-        "p2_buf": fit["p2"], "cfb": cfb,
+        "cg": cg, "r_gate": r_gate, "a0_buf": a0, "ugf_buf": fit["ugf"],
+        "p2_buf": fit["p2"],
         "i_buf_active": figure(values, "i_active", "fgbuf_ac.sp"),
         "i_buf_down": figure(values, "i_down", "fgbuf_ac.sp"),
     }
@@ -258,8 +245,13 @@ def closed_loop_fit(freq, gain, beta):
                         np.concatenate([(s * s).real, (s * s).imag])]).T
     target = np.concatenate([error.real, error.imag])
     first, second = np.linalg.lstsq(matrix, target, rcond=None)[0]
-    if first <= 0 or second <= 0:
-        raise RunError("the closed-loop response gives no two-pole fit")
+    if second <= 0:
+        # no second-order term in the band: a first-order loop, whose second pole is put a
+        # decade above the closed-loop bandwidth, where it no longer shapes the settling
+        first = np.linalg.lstsq(matrix[:, :1], target, rcond=None)[0][0]
+        second = first * first / 10.0
+    if first <= 0:
+        raise RunError("the closed-loop response gives no fit")
     return {"ugf": 1.0 / (2 * math.pi * first * beta), "p2": first / (2 * math.pi * second),
             "f3db": edge}
 
@@ -280,9 +272,9 @@ def stage(folder, include, net):
 
     record = measure.read_wrdata(folder / "tran" / "diffamp_tran.dat", ["time", "v(out)"])
     time, out = record["time"], record["v(out)"]
-    # benches/model/diffamp_tran.sp swings the output up at 3 us and down at 6 us
-    up = (time >= 3e-6) & (time < 6e-6)
-    down = time >= 6e-6
+    # benches/model/diffamp_tran.sp swings the output up at 3 us and down at 10 us
+    up = (time >= 3e-6) & (time < 10e-6)
+    down = time >= 10e-6
     rise = measure.slew_rate(time[up], out[up])
     fall = measure.slew_rate(time[down], out[down])
     if fall >= 0 or rise <= 0:
@@ -331,6 +323,12 @@ def write_card(values, path, label):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_table(values, path):
+    with open(path, "w") as handle:
+        for name in sorted(values):
+            handle.write(f"{name} {values[name]:.6g}\n")
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
@@ -342,9 +340,7 @@ def main(argv):
         sys.exit(f"model_params: {error}")
     label = f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
     write_card(values, folder / "akagate_model.inc", label)
-    with open(folder / "parameters.txt", "w") as handle:
-        for name in sorted(values):
-            handle.write(f"{name} {values[name]:.6g}\n")
+    write_table(values, folder / "parameters.txt")
 
 
 if __name__ == "__main__":
