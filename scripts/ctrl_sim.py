@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Self-checking bench of the control logic: the Icarus reset test, then the RTL in ngspice
-(d_cosim, ivlng) around the amplifier's Verilog-A model, with the model's parameters made
-by scripts/model_params.py in this run.
+"""Self-checking bench of the control logic: the Icarus reset test, then the RTL, compiled by
+Verilator, in ngspice (d_cosim) around the amplifier's Verilog-A model, with the model's
+parameters made by scripts/model_params.py in this run.
 
 usage: ctrl_sim.py                          the bench, in $SIGNOFF_DIR
        ctrl_sim.py --reset-test DIR [RTL]   the reset test alone
@@ -74,6 +74,31 @@ DAC_EDGE = "0.5n"
 # one gate delay for the RTL's interlock in cosimulation
 GATE_DELAY = "#2"
 
+# vlnggen lists a module's ports in its own order, so the RTL is wrapped with one input
+# vector and one output vector, each most significant bit first
+COSIM_WRAPPER = """`define AKAGATE_GATE_DELAY {delay}
+`include "{rtl}"
+
+module ctrl_cosim (
+  input  logic [2:0] in,
+  output logic [7:0] out
+);
+  akagate_ctrl u_ctrl (
+    .en   (in[2]),
+    .rst  (in[1]),
+    .rdy  (in[0]),
+    .pd   (out[7]),
+    .hold (out[6]),
+    .gr   (out[5]),
+    .pr   (out[4]),
+    .prb  (out[3]),
+    .ps   (out[2]),
+    .psb  (out[1]),
+    .bal  (out[0])
+  );
+endmodule
+"""
+
 WAVES = ["en", "rst", "rdy"] + OUTPUTS + ["out", "ref", "inp", "inn"]
 
 
@@ -134,7 +159,7 @@ def pwl(edges, vdd, edge=2 * NS):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(vdiff, vdd, header, netlist, params, osdi, image):
+def deck(vdiff, vdd, header, netlist, params, osdi, library):
     half = vdd / 2
     rplus = 10e3 * (half + vdiff) / (half - vdiff)
     digital = " ".join(f"d_{name}" for name in OUTPUTS)
@@ -170,8 +195,8 @@ def deck(vdiff, vdd, header, netlist, params, osdi, image):
         "cload out 0 2p",
         "rload out ref 100k",
         "",
-        "* control logic, compiled by Icarus",
-        f'.model ctrl_logic d_cosim simulation="ivlng" sim_args=["{image}"]',
+        "* control logic, compiled by Verilator",
+        f'.model ctrl_logic d_cosim simulation="{library}"',
         f".model to_logic adc_bridge in_low={half} in_high={half}",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={DAC_EDGE} t_fall={DAC_EDGE}",
         "alogic_in [en rst rdy] [d_en d_rst d_rdy] to_logic",
@@ -194,10 +219,6 @@ def deck(vdiff, vdd, header, netlist, params, osdi, image):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(f"v({name})" for name in WAVES),
-        "* Keep the history of every event node. Saving the analog vectors alone dropped",
-        "* it, and a time step retried after the logic's first outputs then lost the first",
-        "* change of psb in one run.",
-        "esave all",
         f"tran 0.1n {STOP_US}u 0 1n",
         "wrdata waves.txt " + " ".join(f"v({name})" for name in WAVES),
         "rusage totalcputime",
@@ -449,6 +470,20 @@ def simulate(folder, text):
     return read_waves(folder / "waves.txt")
 
 
+def compile_logic(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ctrl_cosim.v").write_text(COSIM_WRAPPER.format(delay=GATE_DELAY, rtl=RTL))
+    library = folder / "ctrl_cosim.so"
+    library.unlink(missing_ok=True)
+    # ngspice's vlnggen script ends without an error code when Verilator fails, so the
+    # library itself is the proof of a build
+    run(["ngspice", "--", "vlnggen", "--timing", "-sv", "--top-module", "ctrl_cosim",
+         "ctrl_cosim.v"], folder / "vlnggen.log", folder)
+    if not library.exists():
+        raise BenchError(f"vlnggen built no {library.name}, see {folder / 'vlnggen.log'}")
+    return library
+
+
 def bench():
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(key):
@@ -467,18 +502,13 @@ def bench():
     if not MODEL_OSDI.exists():
         raise BenchError(f"no compiled model at {MODEL_OSDI} (make model)")
 
-    logic = folder / "logic"
-    logic.mkdir(parents=True, exist_ok=True)
-    wrapper = logic / "ctrl_cosim.sv"
-    wrapper.write_text(f"`define AKAGATE_GATE_DELAY {GATE_DELAY}\n`include \"{RTL}\"\n")
-    image = logic / "ctrl.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), str(wrapper)], logic / "iverilog.log", logic)
+    library = compile_logic(folder / "logic")
 
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         for vdiff in VDIFF:
             text = deck(vdiff, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        params, MODEL_OSDI, image)
+                        params, MODEL_OSDI, library)
             run_folder = folder / ("plus" if vdiff > 0 else "minus")
             jobs[vdiff] = pool.submit(simulate, run_folder, text)
         waves = {vdiff: job.result() for vdiff, job in jobs.items()}

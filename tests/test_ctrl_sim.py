@@ -300,3 +300,16 @@ def test_bench_without_signoff_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=env, cwd=tmp_path)
     assert result.returncode != 0
     assert "failures" not in result.stdout
+
+
+def test_cosimulation_wrapper_maps_ports_in_the_deck_order():
+    # d_cosim takes the most significant bit of each vector first
+    text = ctrl_sim.COSIM_WRAPPER.format(delay="#2", rtl="rtl.sv")
+    inputs = ["en", "rst", "rdy"]
+    for index, name in enumerate(inputs):
+        assert f".{name:<5}(in[{len(inputs) - 1 - index}])" in text
+    for index, name in enumerate(ctrl_sim.OUTPUTS):
+        assert f".{name:<5}(out[{len(ctrl_sim.OUTPUTS) - 1 - index}])" in text
+    deck = ctrl_sim.deck(0.015, VDD, "h", "n", "p", "o", "lib.so")
+    assert "alogic_in [en rst rdy] [d_en d_rst d_rdy] to_logic" in deck
+    assert "alogic [d_en d_rst d_rdy] [" + " ".join(f"d_{name}" for name in ctrl_sim.OUTPUTS) + "] ctrl_logic" in deck

@@ -1,6 +1,6 @@
 # Control logic bench (ctrl_sim)
 
-The control logic (rtl/akagate_ctrl.sv) is checked around the amplifier's Verilog-A model by one command bench, `python3 scripts/ctrl_sim.py`. It runs scripts/model_params.py at tt in its own run folder for the model card, compiles the RTL with Icarus, and runs it inside ngspice through the d_cosim code model (simulation "ivlng"). The same command runs the Icarus reset test. Nothing passes to it from another bench.
+The control logic (rtl/akagate_ctrl.sv) is checked around the amplifier's Verilog-A model by one command bench, `python3 scripts/ctrl_sim.py`. It runs scripts/model_params.py at tt in its own run folder for the model card, compiles the RTL with Verilator through ngspice's vlnggen script, and runs it inside ngspice through the d_cosim code model. The same command runs the Icarus reset test. Nothing passes to it from another bench. The cosimulation was first built on Icarus (d_cosim with "ivlng"), which lost RTL outputs (see the last section).
 
 ## Testbench
 
@@ -13,7 +13,7 @@ The control logic (rtl/akagate_ctrl.sv) is checked around the amplifier's Verilo
 | REF | VDD/2 through 100 ohm |
 | OUT | 2 pF to VSS and 100 kohm to REF |
 
-prb and psb are not inputs of the model, but they are loaded and checked like the others. The RTL's interlock has no delay of its own, and Icarus would hand every output to ngspice at the same instant. The bench therefore defines AKAGATE_GATE_DELAY as 2 ns for each assignment, so that each phase follows the one before it in time as the cells do. Synthesis and the reset test leave the macro empty. The 2 ns is a unit delay for ordering, not the cells' timing, which the flow's timing rows judge.
+prb and psb are not inputs of the model, but they are loaded and checked like the others. vlnggen lists a module's ports in an order of its own, so the RTL is wrapped in a module with one input vector (en, rst, rdy) and one output vector (pd to bal). The RTL's interlock has no delay of its own, and the logic simulator would hand every output to ngspice at the same instant. The bench therefore defines AKAGATE_GATE_DELAY as 2 ns for each assignment, so that each phase follows the one before it in time as the cells do. Synthesis and the reset test leave the macro empty. The 2 ns is a unit delay for ordering, not the cells' timing, which the flow's timing rows judge.
 
 Each sequence runs twice, with the bridge at +15 mV and at -15 mV, as two ngspice runs side by side. Times are those of the EN and RST sources.
 
@@ -63,17 +63,23 @@ benches/ctrl_reset_tb.sv starts with EN, RST and rdy unknown and every net of th
 | ctrl_sim.checks | 82 | logic_bench_checks, at least 10 |
 | ctrl_sim.unknowns | 0 | logic_unknowns, at most 0 |
 
-Each of the two cosimulation runs took about 3.7 s (ngspice's own time) and the model's block runs about 13 s. The whole `signoff sim` call used 21 s of CPU.
+Each of the two cosimulation runs took about 2.3 s (ngspice's own time), the model's block runs about 13 s and the Verilator build about 9 s. The whole `signoff sim` call used 31 s of CPU.
 
 The figures moved as expected on copies of the RTL broken on purpose, each run by the same command with only the RTL replaced:
 
 | Copy | Failures | Checks | Failed checks |
 |---|---|---|---|
 | balance released with the internal reset (bal = reset) | 12 | 82 | release_order at all six releases, both inputs |
-| internal reset without bias-ready (reset = hold) | 34 | 86 | release_order, release_after_ready, reset_order at the short pulses, no_uncaused_switching, and the output after the RST and EN-low pulses 0.58 % to 0.61 % off its final value |
+| internal reset without bias-ready (reset = hold) | 34 | 86 | release_order, release_after_ready, reset_order at the short pulses, no_uncaused_switching, and the output after the RST and EN-low pulses 0.61 % to 0.66 % off its final value |
 
 The second copy is the planted fault release_before_ready (tests/faults/ctrlsim.patch). Applied with `patch -p1` to a copy of the project, rebuilt with `make all` and run with the same `signoff sim` command in that copy, it gave the same 34 failures in 86 checks, so the row logic_bench is missed. The faults check of `signoff run` was not run for this note.
 
 ## Cosimulation notes
 
-d_cosim cannot take back a time step that the Icarus side has already passed. With a 10 ns maximum step and a 1 ns gate delay, one run stopped with a time reversal in the Icarus shim after a step retried just after rdy rose. The transient now keeps its maximum step at 1 ns, under the 2 ns gate delay, so that no RTL output falls inside a step that ngspice may retry. The deck also keeps the history of every event node (esave all). With only the analog vectors saved, one run lost the first change of psb at the start, and the same deck with the event history kept did not.
+The first build ran the RTL in Icarus through d_cosim with simulation "ivlng", as in ngspice's own examples. It did not give dependable results, and the bench does not use it.
+
+- With the default output delay of d_cosim (1 ns) and a maximum step of 1 ns, the first change of psb at the start (from unknown to 1, 8 ns into the run) was lost in some runs, so psb stayed low until the first release. Which runs lost it depended on the deck and not on the logic. One deck kept the change once an `eprint` command was added after the transient, or once the event history was kept (`esave all`), but another deck lost it with `esave all`. In a matrix of 24 runs with `esave all` (clean RTL and two broken copies, two model cards, both inputs, with and without `eprint`), 4 runs lost it.
+- With a maximum step of 10 ns and a 1 ns gate delay, one run reported "time reversal" in the Icarus shim after a time step was retried just after rdy rose.
+- With an output delay of 1 ps, which sends every output through the shortened time step of d_cosim, each of the 24 runs reported 72 to 115 time reversals.
+
+The same 24 runs with the RTL built by Verilator gave identical failures for each logic and model card, with and without `eprint`, at maximum steps of 1 ns and 3 ns, and no message from the cosimulation. The release and reset movements came in the same order as in the Icarus runs. The bench keeps the maximum step at 1 ns, under the 2 ns gate delay, so that the crossings of successive phases are resolved.
