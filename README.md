@@ -83,7 +83,7 @@ Extraction moved the gain by at most 0.001 dB and the slow wake by 0.04 us, slow
 
 ## Use
 
-The tools are those of the machine: xschem, Yosys (with read_slang), ngspice 45, Magic, Python 3 with pytest and the klayout module, and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; while rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
+The tools are those of the machine: xschem, Yosys (with read_slang), ngspice 45, Icarus Verilog and Verilator (for the control logic's bench), Magic, Python 3 with pytest and the klayout module, and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; while rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ```
 make wake     # a wake at typical: prints gain_db, t_wake_us and the other wake figures
