@@ -216,6 +216,38 @@ def bandwidth(freq, h):
     return float(f3db)
 
 
+def closed_loop_fit(freq, gain, beta):
+    """Unity-gain frequency and second pole of a two-pole amplifier whose loop, of
+    feedback factor beta, gives the closed-loop response gain.
+
+    The fit runs up to the -3 dB frequency, the band that sets the settling, on
+    gain(0)/gain - 1 = s/(beta wu) + s^2/(beta wu p2). Where the band shows no second-order
+    term the loop is first order, and the second pole is put a decade above its
+    closed-loop bandwidth. Returns ugf_hz, p2_hz and f3db_hz.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if not 0 < beta <= 1:
+        raise ValueError(f"feedback factor {beta} outside (0, 1]")
+    edge = bandwidth(freq, gain)
+    band = freq <= edge
+    if band.sum() < 5:
+        raise ValueError("fewer than 5 points below the closed-loop -3 dB frequency")
+    s = 2j * math.pi * freq[band]
+    error = gain[0] / gain[band] - 1.0
+    matrix = np.vstack([np.concatenate([s.real, s.imag]),
+                        np.concatenate([(s * s).real, (s * s).imag])]).T
+    target = np.concatenate([error.real, error.imag])
+    first, second = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    if second <= 0:
+        first = np.linalg.lstsq(matrix[:, :1], target, rcond=None)[0][0]
+        second = first * first / 10.0
+    if first <= 0:
+        raise ValueError("the closed-loop response gives no fit")
+    return {"ugf_hz": float(1.0 / (2 * math.pi * first * beta)),
+            "p2_hz": float(first / (2 * math.pi * second)), "f3db_hz": edge}
+
+
 def ac_response(freq, h):
     """Bandwidth and stability figures of an open-loop response on an increasing grid."""
     f3db = bandwidth(freq, h)

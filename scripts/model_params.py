@@ -204,10 +204,10 @@ def buffer(folder, include, caps):
     ngspice(DECKS / "fgbuf_loop.sp", folder / "loop", include)
     loop = measure.read_wrdata(folder / "loop" / "fgbuf_loop.dat", ["frequency", "g_re", "g_im"])
     beta = (ca + cc) / (ca + cc + cb + cg)
-    fit = closed_loop_fit(loop["frequency"], loop["g_re"] + 1j * loop["g_im"], beta)
+    fit = measure.closed_loop_fit(loop["frequency"], loop["g_re"] + 1j * loop["g_im"], beta)
     return {
-        "cg": cg, "r_gate": r_gate, "a0_buf": a0, "ugf_buf": fit["ugf"],
-        "p2_buf": fit["p2"],
+        "cg": cg, "r_gate": r_gate, "a0_buf": a0, "ugf_buf": fit["ugf_hz"],
+        "p2_buf": fit["p2_hz"],
         "i_buf_active": figure(values, "i_active", "fgbuf_ac.sp"),
         "i_buf_down": figure(values, "i_down", "fgbuf_ac.sp"),
     }
@@ -229,33 +229,6 @@ def buffer_steps(folder, include, vdd):
     return {"v_bal": balance, "slew_buf": 0.5 * (rise - fall), "t_release": release}
 
 
-def closed_loop_fit(freq, gain, beta):
-    """Unity-gain frequency and second pole of a two-pole amplifier whose loop of feedback
-    factor beta gives the closed-loop response gain; fitted up to the -3 dB frequency,
-    the band that sets the settling."""
-    low = gain[0]
-    edge = measure.ac_response(freq, gain / abs(low) * math.sqrt(2.0) * 1.000001)["unity_hz"]
-    band = freq <= edge
-    if band.sum() < 5:
-        raise RunError("too few points below the closed-loop -3 dB frequency")
-    # low/gain - 1 = s/(beta wu) + s^2/(beta wu p2) for real wu and p2
-    s = 2j * math.pi * freq[band]
-    error = low / gain[band] - 1.0
-    matrix = np.vstack([np.concatenate([s.real, s.imag]),
-                        np.concatenate([(s * s).real, (s * s).imag])]).T
-    target = np.concatenate([error.real, error.imag])
-    first, second = np.linalg.lstsq(matrix, target, rcond=None)[0]
-    if second <= 0:
-        # no second-order term in the band: a first-order loop, whose second pole is put a
-        # decade above the closed-loop bandwidth, where it no longer shapes the settling
-        first = np.linalg.lstsq(matrix[:, :1], target, rcond=None)[0][0]
-        second = first * first / 10.0
-    if first <= 0:
-        raise RunError("the closed-loop response gives no fit")
-    return {"ugf": 1.0 / (2 * math.pi * first * beta), "p2": first / (2 * math.pi * second),
-            "f3db": edge}
-
-
 def stage(folder, include, net):
     values = ngspice(DECKS / "diffamp_ac.sp", folder / "ac", include)
     open_loop = measure.read_wrdata(folder / "ac" / "diffamp_open.dat",
@@ -268,7 +241,7 @@ def stage(folder, include, net):
     loop = measure.read_wrdata(folder / "tran" / "diffamp_loop.dat",
                                ["frequency", "g_re", "g_im"])
     beta = 1.0 / (1.0 + net["r4"] / net["r3"] + net["r4"] / net["r5"])
-    fit = closed_loop_fit(loop["frequency"], loop["g_re"] + 1j * loop["g_im"], beta)
+    fit = measure.closed_loop_fit(loop["frequency"], loop["g_re"] + 1j * loop["g_im"], beta)
 
     record = measure.read_wrdata(folder / "tran" / "diffamp_tran.dat", ["time", "v(out)"])
     time, out = record["time"], record["v(out)"]
@@ -280,7 +253,7 @@ def stage(folder, include, net):
     if fall >= 0 or rise <= 0:
         raise RunError("diffamp_tran.sp: the output did not follow the steps")
     return {
-        "a0_diff": a0, "ugf_diff": fit["ugf"], "p2_diff": fit["p2"],
+        "a0_diff": a0, "ugf_diff": fit["ugf_hz"], "p2_diff": fit["p2_hz"],
         "slew_diff": 0.5 * (rise - fall),
         "out_low": float(out[time >= 1e-6].min()), "out_high": float(out.max()),
         "i_diff_active": figure(values, "i_active", "diffamp_ac.sp"),

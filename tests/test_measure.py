@@ -10,8 +10,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from measure import (ac_response, bandwidth, capacitor_groups, cmrr_db, crossing, gain_phase_at,  # noqa: E402
-                     integrated_noise, mean_between, read_wrdata, settling_time, slew_rate, worst)
+from measure import (ac_response, bandwidth, capacitor_groups, closed_loop_fit, cmrr_db, crossing,  # noqa: E402
+                     gain_phase_at, integrated_noise, mean_between, read_wrdata, settling_time, slew_rate,
+                     worst)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 TAU = 1e-6
@@ -313,6 +314,49 @@ def test_bandwidth_of_closed_loop_responses():
     short = np.logspace(0, 3, 31)
     with pytest.raises(ValueError):
         bandwidth(short, poles(short, 20.0, 1e5))
+
+
+def closed_loop(freq, ideal, beta, ugf, p2=None):
+    """Closed-loop response of a two-pole amplifier (one pole without p2) in a loop of beta."""
+    s = 1j * freq
+    loop = beta * ugf / s
+    if p2 is not None:
+        loop = loop / (1 + s / p2)
+    return ideal * loop / (1 + loop)
+
+
+@pytest.mark.parametrize("beta, ugf, p2", [(1 / 11, 4.7e6, 1.2e6), (0.65, 4.4e6, 7.3e6), (0.65, 2.2e6, 2.3e6)])
+def test_closed_loop_fit_recovers_both_poles(beta, ugf, p2):
+    fit = closed_loop_fit(FREQ, closed_loop(FREQ, 4.0, beta, ugf, p2), beta)
+    assert fit["ugf_hz"] == pytest.approx(ugf, rel=0.01)
+    assert fit["p2_hz"] == pytest.approx(p2, rel=0.01)
+    assert fit["f3db_hz"] == pytest.approx(bandwidth(FREQ, closed_loop(FREQ, 4.0, beta, ugf, p2)))
+
+
+def test_closed_loop_fit_scales_with_the_feedback_factor():
+    gain = closed_loop(FREQ, 1.0, 0.5, 3e6, 9e6)
+    assert closed_loop_fit(FREQ, gain, 0.25)["ugf_hz"] == pytest.approx(6e6, rel=0.01)
+    assert closed_loop_fit(FREQ, gain, 0.5)["ugf_hz"] == pytest.approx(3e6, rel=0.01)
+
+
+def test_closed_loop_fit_of_a_first_order_loop():
+    fit = closed_loop_fit(FREQ, closed_loop(FREQ, 4.0, 0.1, 5e6), 0.1)
+    assert fit["ugf_hz"] == pytest.approx(5e6, rel=0.01)
+    assert fit["p2_hz"] == pytest.approx(10 * 0.1 * 5e6, rel=0.01)
+
+
+def test_closed_loop_fit_rejects():
+    gain = closed_loop(FREQ, 4.0, 0.1, 5e6, 2e6)
+    for beta in (0.0, -0.1, 1.5):
+        with pytest.raises(ValueError):
+            closed_loop_fit(FREQ, gain, beta)
+    flat = np.logspace(0, 3, 31)
+    with pytest.raises(ValueError):
+        closed_loop_fit(flat, closed_loop(flat, 4.0, 0.1, 5e6, 2e6), 0.1)
+    broken = gain.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        closed_loop_fit(FREQ, broken, 0.1)
 
 
 def test_gain_phase_at_known_points():
