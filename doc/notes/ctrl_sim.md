@@ -45,9 +45,9 @@ The bench forms the expected internal reset (RST or not EN or not bias-ready) fr
 | final_gain | the normal wake's final value (mean of V(OUT) - V(REF) from 13 us to 14 us) gives a gain within the specification's 25.7 dB to 26.3 dB |
 | settled | from 10 us after each wake's last EN or RST edge to the next edge, the output stays within 0.5 % of that final value |
 
-The settled output is held to the model's own final value rather than to 20 (INP - INN), because the model carries the gain of the block runs. At tt that is 25.970 dB, 0.6 % under 20, which is outside the 0.5 % band while the gain row holds. The final_gain check holds the final value itself to the gain row. The first 0.2 us is left out of the checks, since every output of the cosimulation starts at 0 and reaches its reset state within 20 ns.
+The settled output is held to the model's own final value rather than to 20 (INP - INN), because the model carries the gain of the block runs. At tt that is 25.970 dB, 0.6 % under 20, which is outside the 0.5 % band while the gain row holds. The final_gain check holds the final value itself to the gain row. The first 0.2 us is left out of the checks, since every signal of the Verilator model starts at 0, and the interlock passes through a few glitches from that state before every output reaches its reset state, within 14 ns.
 
-Each check is written with its result to ctrl_sim_checks.log in the run folder. A failed check is a figure. The command exits non-zero only when a tool or a simulation fails (ngspice printing an error, a missing or garbled waveform file, model_params.py failing, Icarus failing).
+Each check is written with its result to ctrl_sim_checks.log in the run folder. A failed check is a figure. The command exits non-zero only when a tool or a simulation fails (ngspice printing an error, a missing or garbled waveform file, model_params.py failing, Icarus or Verilator failing).
 
 ## Reset test
 
