@@ -64,8 +64,14 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - medium
      - Internal reset is RST or not EN or not bias-ready; HOLD (RST or not EN) clears
        the ready timer.
-     - Wakes at tt with RST low at EN rising and with a re-wake 0.5 us after EN falls,
-       recorded in ``doc/notes/wake_runs.md``; ctrl_sim is still to come (logic part).
+     - ctrl_sim (rows ``logic_bench``, ``logic_bench_checks``, ``logic_unknowns``): the
+       control RTL around the amplifier model at tt, with RST low at EN rising, a re-wake
+       0.5 us after EN falls, and EN falling and rising inside the ready delay, each
+       release checked to come after bias-ready, at +15 mV and -15 mV (0 failures in 82
+       checks). The planted fault ``release_before_ready`` (internal reset without
+       bias-ready) misses ``logic_bench`` with 34 failures. Transistor wakes at tt with
+       RST low at EN rising and with a re-wake 0.5 us after EN falls are recorded in
+       ``doc/notes/wake_runs.md``.
    * - R8
      - vfg cannot settle within the reset time with about 260 pF of gates.
      - medium
