@@ -146,6 +146,34 @@ def settling_time(t, y, final, band, start):
     return float(t0 + (edge - y0) * (t1 - t0) / (y1 - y0) - start)
 
 
+def wake_up(t, y, start, stop, final_window, fraction=1e-3):
+    """Wake-up time from `start` and final value of one wake cut from a longer record.
+
+    The final value is the mean of y over final_window, and the wake-up time is the time
+    after `start` from which y stays within fraction of the final value's size around it,
+    up to `stop`. A wake still outside that band at `stop` is given the whole window,
+    stop - start, and counts as not settled. Returns (time, final, settled).
+    """
+    t, y = _arrays(t, y)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"wake {start}..{stop} is not inside {t[0]}..{t[-1]}")
+    if not start <= final_window[0] < final_window[1] <= stop:
+        raise ValueError(f"final window {final_window} is not inside the wake {start}..{stop}")
+    if not 0 < fraction < 1:
+        raise ValueError("fraction must lie between 0 and 1")
+    final = mean_between(t, y, *final_window)
+    band = fraction * abs(final)
+    if band == 0:
+        raise ValueError("the final value is zero, so it sets no band")
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    if abs(values[-1] - final) > band:
+        return stop - start, final, False
+    return settling_time(times, values, final, band, start), final, True
+
+
 def slew_rate(t, y, low=0.2, high=0.8):
     """Rate of the largest step between its low and high fractions, in units of y per unit of t.
 
@@ -285,6 +313,46 @@ def worst(values, sense):
     pick = max if sense == "max" else min
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def line_fit(x, y):
+    """Least-squares straight line through (x, y) and the deviations from it.
+
+    Returns gain (slope), offset, deviation (y less the line, per point), worst (the
+    deviation of largest size, with its sign), worst_at (its x) and span (the line's swing
+    over the range of x, the full scale that a deviation is quoted against).
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise ValueError("x and y must be 1-D of the same length, at least 3")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError("NaN or inf in the points")
+    if np.ptp(x) == 0:
+        raise ValueError("every point has the same x")
+    gain, offset = np.polyfit(x, y, 1)
+    deviation = y - (gain * x + offset)
+    index = int(np.argmax(np.abs(deviation)))
+    return {"gain": float(gain), "offset": float(offset), "deviation": deviation,
+            "worst": float(deviation[index]), "worst_at": float(x[index]),
+            "span": float(abs(gain) * np.ptp(x))}
+
+
+def decibels(ratio):
+    """20 log10 of the size of a voltage ratio."""
+    if not math.isfinite(ratio) or ratio == 0:
+        raise ValueError(f"no decibels for a ratio of {ratio}")
+    return 20.0 * math.log10(abs(ratio))
+
+
+def error_pct(value, target):
+    """Relative error of value against a nonzero target in percent, negative where value
+    falls short of the target in size (a low gain) whatever the target's sign."""
+    if not math.isfinite(value) or not math.isfinite(target):
+        raise ValueError("value and target must be finite")
+    if target == 0:
+        raise ValueError("a zero target gives no relative error")
+    return 100.0 * (value / target - 1.0)
 
 
 def spice_number(text):

@@ -10,8 +10,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from measure import (ac_response, bandwidth, capacitor_groups, cmrr_db, crossing, gain_phase_at,  # noqa: E402
-                     integrated_noise, mean_between, read_wrdata, settling_time, slew_rate, worst)
+from measure import (ac_response, bandwidth, capacitor_groups, cmrr_db, crossing, decibels, error_pct,  # noqa: E402
+                     gain_phase_at, integrated_noise, line_fit, mean_between, read_wrdata, settling_time,
+                     slew_rate, wake_up, worst)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 TAU = 1e-6
@@ -216,6 +217,73 @@ def test_settling_time_raises_when_not_settled():
         settling_time(t, y, 1.0, 1e-3, 2e-6)
 
 
+# wake_up
+
+def two_wakes(levels=(0.3, -0.2), taus=(1e-6, 0.5e-6), period=20e-6, step=2e-9):
+    """Wakes from zero, each starting at k * period + 1 us and falling back at 13.5 us."""
+    t = np.arange(0, len(levels) * period + step / 2, step)
+    y = np.zeros_like(t)
+    for index, (level, tau) in enumerate(zip(levels, taus)):
+        start = index * period + 1e-6
+        on = (t > start) & (t <= start + 12.5e-6)
+        y[on] = level * (1 - np.exp(-(t[on] - start) / tau))
+    return t, y
+
+
+def expected_wake(level, tau):
+    # the final value is the mean over 10 us to 12 us, short of the level by shortfall
+    shortfall = tau / 2e-6 * (math.exp(-10e-6 / tau) - math.exp(-12e-6 / tau))
+    final = level * (1 - shortfall)
+    return -tau * math.log(1 - 0.999 * (1 - shortfall)), final
+
+
+def test_wake_up_of_each_wake_in_a_long_record():
+    t, y = two_wakes()
+    for index, (level, tau) in enumerate([(0.3, 1e-6), (-0.2, 0.5e-6)]):
+        start = index * 20e-6 + 1e-6
+        time, final, settled = wake_up(t, y, start, start + 12e-6, (start + 10e-6, start + 12e-6))
+        when, value = expected_wake(level, tau)
+        assert settled
+        assert time == pytest.approx(when, rel=1e-3)
+        assert final == pytest.approx(value, rel=1e-6)
+    assert expected_wake(0.3, 1e-6)[0] == pytest.approx(6.888e-6, rel=1e-3)
+
+
+def test_wake_up_band_follows_the_fraction():
+    t, y = two_wakes()
+    loose, _, _ = wake_up(t, y, 1e-6, 13e-6, (11e-6, 13e-6), fraction=1e-2)
+    tight, _, _ = wake_up(t, y, 1e-6, 13e-6, (11e-6, 13e-6), fraction=1e-3)
+    assert loose == pytest.approx(TAU * math.log(100), rel=1e-3)
+    assert tight > 1.49 * loose
+
+
+def test_wake_up_still_moving_takes_the_whole_window():
+    t, y = two_wakes(taus=(5e-6, 0.5e-6))
+    time, final, settled = wake_up(t, y, 1e-6, 13e-6, (11e-6, 13e-6))
+    assert not settled
+    assert time == pytest.approx(12e-6)
+    assert final < 0.3
+
+
+@pytest.mark.parametrize("window", [(0.0, 12e-6, (10e-6, 12e-6)), (1e-6, 50e-6, (11e-6, 13e-6)),
+                                    (1e-6, 13e-6, (12e-6, 14e-6)), (1e-6, 13e-6, (0.5e-6, 2e-6))])
+def test_wake_up_rejects_windows_outside(window):
+    t, y = two_wakes()
+    start, stop, final_window = window
+    with pytest.raises(ValueError):
+        wake_up(t[t >= 0.5e-6], y[t >= 0.5e-6], start, stop, final_window)
+
+
+def test_wake_up_rejects_a_zero_final_and_garbled_records():
+    t, y = two_wakes()
+    with pytest.raises(ValueError):
+        wake_up(t, np.zeros_like(y), 1e-6, 13e-6, (11e-6, 13e-6))
+    with pytest.raises(ValueError):
+        wake_up(t, np.where(t > 5e-6, np.nan, y), 1e-6, 13e-6, (11e-6, 13e-6))
+    with pytest.raises(ValueError):
+        wake_up(t, y, 1e-6, 13e-6, (11e-6, 13e-6), fraction=0)
+
+
 # slew_rate
 
 def ramp(levels, edges, step=1e-9):
@@ -381,6 +449,75 @@ def test_worst_rejects():
         worst({"tt": 1.0, "slow": float("nan")}, "max")
     with pytest.raises(ValueError):
         worst({"tt": 1.0}, "largest")
+
+
+# line_fit and error_pct
+
+def test_line_fit_of_a_straight_line():
+    x = np.linspace(-15e-3, 15e-3, 31)
+    fit = line_fit(x, 20 * x + 2e-3)
+    assert fit["gain"] == pytest.approx(20)
+    assert fit["offset"] == pytest.approx(2e-3)
+    assert abs(fit["worst"]) < 1e-12
+    assert fit["span"] == pytest.approx(0.6)
+    assert line_fit(x, -10 * x)["gain"] == pytest.approx(-10)
+
+
+def test_line_fit_of_a_bow():
+    # y = x^2 on an even grid over -1..1: the line is flat at the mean of x^2, so the ends
+    # sit 1 - mean above it and the middle the mean below it
+    x = np.linspace(-1, 1, 21)
+    mean = float(np.mean(x ** 2))
+    fit = line_fit(x, 5 * x + x ** 2)
+    assert fit["gain"] == pytest.approx(5)
+    assert fit["offset"] == pytest.approx(mean)
+    assert fit["worst"] == pytest.approx(1 - mean)
+    assert abs(fit["worst_at"]) == 1
+    assert fit["deviation"][10] == pytest.approx(-mean)
+    assert line_fit(x, 5 * x - x ** 2)["worst"] == pytest.approx(-(1 - mean))
+
+
+def test_line_fit_picks_the_largest_deviation_in_both_orders():
+    x = np.arange(7.0)
+    bumps = np.zeros(7)
+    bumps[2], bumps[5] = 0.3, -0.5
+    fit = line_fit(x, 2 * x + bumps)
+    assert fit["worst_at"] == 5
+    assert fit["worst"] < 0
+    bumps[2], bumps[5] = 0.5, -0.3
+    fit = line_fit(x, 2 * x + bumps)
+    assert fit["worst_at"] == 2
+    assert fit["worst"] > 0
+
+
+@pytest.mark.parametrize("points", [([0, 1], [0, 1]), ([0, 1, 2], [0, 1]), ([1, 1, 1], [0, 1, 2]),
+                                    ([0, 1, 2], [0, float("nan"), 2]), ([[0, 1, 2]], [[0, 1, 2]])])
+def test_line_fit_rejects(points):
+    with pytest.raises(ValueError):
+        line_fit(*points)
+
+
+def test_error_pct_sign_follows_the_size():
+    assert error_pct(0.297, 0.3) == pytest.approx(-1.0)
+    assert error_pct(-0.297, -0.3) == pytest.approx(-1.0)
+    assert error_pct(0.15, 0.3) == pytest.approx(-50.0)
+    assert error_pct(0.303, 0.3) == pytest.approx(1.0)
+
+
+def test_decibels():
+    assert decibels(20.0) == pytest.approx(26.0206, abs=1e-4)
+    assert decibels(-10.0) == pytest.approx(20.0)
+    assert decibels(0.5) == pytest.approx(-6.0206, abs=1e-4)
+    for ratio in (0.0, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            decibels(ratio)
+
+
+def test_error_pct_rejects():
+    with pytest.raises(ValueError):
+        error_pct(0.1, 0.0)
+    with pytest.raises(ValueError):
+        error_pct(float("nan"), 0.3)
 
 
 # capacitor_groups
