@@ -131,5 +131,29 @@ curves: all $(CURVE_BENCHFILES)
 	done
 	$(PYTHON) scripts/curves.py plot
 
+# long records of the Verilog-A model, outside CI: per target its bench of RECORDS_CONFIG and
+# its corners; figures and tables in build/records/TARGET.md, runs under build/records/TARGET/
+RECORDS := linearity duty-cycle
+RECORDS_CONFIG := benches/records/records.toml
+record_linearity := linearity tt slow fast
+record_duty-cycle := duty_cycle tt
+.PHONY: $(RECORDS)
+
+$(RECORDS): all
+	rm -rf build/records/$@ build/records/$@.md
+	mkdir -p build/records
+	@set -- $(record_$@); bench=$$1; shift; corners=$$(echo $$* | tr ' ' ,); \
+	command="signoff sim $(RECORDS_CONFIG) $$bench --corner $$corners --samples 0 --out build/records/$@ -j 2"; \
+	echo "$$command"; \
+	$$command > build/records/$@.log 2>&1 || { cat build/records/$@.log; echo "$@: $$command failed"; exit 1; }; \
+	cat build/records/$@.log; \
+	{ printf '# Record %s of the Verilog-A model\n\nMade by `%s`.\n\n' $@ "$$command"; \
+	  for corner in $$*; do \
+	    table=build/records/$@/spec/$$bench/$$corner/$$bench.md; \
+	    test -s $$table || { echo "$@: no $$table" >&2; exit 1; }; \
+	    cat $$table; echo; \
+	  done; } > build/records/$@.md.part && mv build/records/$@.md.part build/records/$@.md
+	@echo "$@: build/records/$@.md"
+
 clean:
 	rm -rf build
