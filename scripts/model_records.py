@@ -92,8 +92,9 @@ def bridge(inputs, levels):
             raise RecordError(f"V(INP) - V(INN) is {1e3 * vin:.4f} mV at a bridge level of {1e3 * level:.4f} mV")
 
 
-def report(folder, name, title, figures, header, rows, notes=()):
-    """Figures on stdout for signoff, and NAME.md and NAME.csv beside them."""
+def report(folder, name, title, figures, header, rows, values, notes=()):
+    """Figures on stdout for signoff, NAME.md with the rows as text, and NAME.csv with the
+    same columns as values in full precision."""
     for key, value in figures:
         print(f"{key} = {value}")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
@@ -103,7 +104,8 @@ def report(folder, name, title, figures, header, rows, notes=()):
     lines += ["| " + " | ".join(label for label, _ in header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     (folder / f"{name}.md").write_text("\n".join(lines) + "\n")
-    csv = [",".join(column for _, column in header)] + [",".join(row) for row in rows]
+    csv = [",".join(column for _, column in header)]
+    csv += [",".join(value if isinstance(value, str) else f"{value:.15g}" for value in row) for row in values]
     (folder / f"{name}.csv").write_text("\n".join(csv) + "\n")
 
 
@@ -147,12 +149,12 @@ def linearity(folder):
     header = [("V(INP) - V(INN) (mV)", "input_mv"), ("V(OUT) - V(REF) (mV)", "output_mv"),
               ("deviation at OUT (uV)", "deviation_out_uv"), ("deviation at the input (uV)", "deviation_in_uv"),
               ("change over its last 1 us, at the input (uV)", "last_change_in_uv")]
-    rows = [[f"{1e3 * vin:.4f}", f"{1e3 * vout:.4f}", f"{1e6 * deviation:.3f}", f"{1e6 * deviation / gain:.4f}",
-             f"{1e6 * step / gain:.4f}"]
-            for vin, vout, deviation, step in zip(inputs, outputs, fit["deviation"], changes)]
+    values = [[1e3 * vin, 1e3 * vout, 1e6 * deviation, 1e6 * deviation / gain, 1e6 * step / gain]
+              for vin, vout, deviation, step in zip(inputs, outputs, fit["deviation"], changes)]
+    rows = [[f"{value:.4f}" for value in row] for row in values]
     notes = [f"Each point is the mean over the last {1e6 * READ:g} us of its {1e6 * STEP:g} us step. Full scale "
              "is the best line's swing over the input range.", ""]
-    report(folder, "linearity", "Linearity of the Verilog-A model", figures, header, rows, notes)
+    report(folder, "linearity", "Linearity of the Verilog-A model", figures, header, rows, values, notes)
 
 
 # duty cycle
@@ -220,15 +222,18 @@ def duty_cycle(folder):
     header = [("Wake", "wake"), ("Bridge level (mV)", "level_mv"), ("V(INP) - V(INN) (mV)", "input_mv"),
               ("Final V(OUT) - V(REF) (mV)", "final_mv"), ("Wake-up (us)", "wake_up_us"),
               ("Error against 20 x input (%)", "error_pct"), ("Verdict", "verdict")]
-    rows = [[str(index), f"{1e3 * level:.1f}", f"{1e3 * vin:.4f}", f"{1e3 * final:.3f}",
-             f"{1e6 * times[index]:.3f}", f"{errors[index]:+.4f}", " and ".join(reasons) or "pass"]
-            for index, (level, vin, final, reasons) in enumerate(zip(levels, inputs, finals, verdicts))]
+    values = [[str(index), 1e3 * level, 1e3 * vin, 1e3 * final, 1e6 * times[index], errors[index],
+               " and ".join(reasons) or "pass"]
+              for index, (level, vin, final, reasons) in enumerate(zip(levels, inputs, finals, verdicts))]
+    rows = [[index, f"{level:.1f}", f"{vin:.4f}", f"{final:.3f}", f"{wake:.3f}", f"{error:+.4f}", verdict]
+            for index, level, vin, final, wake, error, verdict in values]
     notes = [f"EN is high for {1e6 * HIGH:g} us in every {1e6 * PERIOD:g} us, RST rises 0.5 us before EN and "
              f"falls 0.5 us after it, and the bridge moves {1e6 * MOVE:g} us before EN rises. A wake fails when "
              f"its wake-up exceeds {1e6 * MAX_WAKE:g} us or its final value is more than {MAX_ERROR:g} % from "
              f"{GAIN:g} times its input. Failed wakes: {len(failed)} of {len(levels)}"
              + (f" ({', '.join(str(index) for index in failed)})." if failed else "."), ""]
-    report(folder, "duty_cycle", "Duty-cycled record of the Verilog-A model", figures, header, rows, notes)
+    report(folder, "duty_cycle", "Duty-cycled record of the Verilog-A model", figures, header, rows, values,
+           notes)
 
 
 def main(argv):
