@@ -118,8 +118,8 @@ diffamp-two-stage: $(DIFFAMP_CORNERS:%=build/diffamp/%/diffamp_corner.inc) build
 	done
 
 # datasheet curves, outside CI: plots in doc/, tables and summary.md in build/curves/
-# the Verilog-A model's linearity curve joins CURVES when the model and its bench are built
-CURVES := wake gain cmrr noise gain_cm
+# linearity is the Verilog-A model, from the bench of make linearity at tt
+CURVES := wake gain cmrr noise gain_cm linearity
 CURVE_DECKS := gain_sweep cmrr_sweep noise_sweep
 CURVE_BENCHFILES := $(CURVE_DECKS:%=build/bench/curves/%_nodes.inc) $(CURVE_DECKS:%=build/bench/curves/%_restart.inc)
 

@@ -7,7 +7,9 @@ usage: curves.py simulate RUN [--root DIR]   one run of benches/curves/curves.to
 
 With --root the script works in DIR in place of the project's root, as the tests do.
 
-Every run is transistor level, with the buffers extracted as signoff/akagate.toml sets them.
+Every run is transistor level, with the buffers extracted as signoff/akagate.toml sets them,
+except linearity, which is the Verilog-A model with its parameters from block runs at the
+same corner (benches/records/records.toml).
 A run that fails, a record that cannot be read and a plot that cannot be made all stop
 the script with a non-zero exit.
 """
@@ -24,8 +26,8 @@ import numpy as np
 from PIL import Image, PngImagePlugin
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import (bandwidth, cmrr_db, gain_phase_at, integrated_noise,  # noqa: E402
-                     mean_between, read_wrdata, settling_time)
+from measure import (bandwidth, cmrr_db, decibels, gain_phase_at, integrated_noise,  # noqa: E402
+                     line_fit, mean_between, read_wrdata, settling_time)
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -46,9 +48,10 @@ RUNS = {
     "noise": {"bench": "noise_curve", "deck": "benches/curves/noise_sweep.sp", "corners": ["tt"]},
     "gain_cm": {"bench": "gain_curve", "deck": "benches/curves/gain_sweep.sp", "corners": ["slow"],
                 "at": ("vcm", VCM)},
+    # a command bench of the model: its table lies in the run folder, its ngspice log below it
+    "linearity": {"bench": "linearity", "deck": "benches/records/linearity.sp", "corners": ["tt"],
+                  "config": "benches/records/records.toml", "log": "linearity"},
 }
-# the Verilog-A model's linearity (output against input from -15 mV to +15 mV) joins RUNS
-# and PLOTS as "linearity" when the model and its bench are built
 
 # wake.sp raises EN at 1 us (ten) and counts its wake-up time from there
 EN_RISE = 1e-6
@@ -63,7 +66,7 @@ NOISE_AGREEMENT = 0.02
 
 def command(run):
     spec = RUNS[run]
-    words = ["signoff", "sim", CONFIG, spec["bench"], "--corner", ",".join(spec["corners"]),
+    words = ["signoff", "sim", spec.get("config", CONFIG), spec["bench"], "--corner", ",".join(spec["corners"]),
              "--samples", "0", "--out", str(OUT / run), "-j", "2"]
     if "at" in spec:
         name, values = spec["at"]
@@ -105,7 +108,7 @@ def simulate(run):
     if result.returncode != 0:
         raise ValueError(f"{' '.join(command(run))} failed, see {log}")
     for _, folder in run_folders(run):
-        check_run(folder)
+        check_run(folder / RUNS[run].get("log", ""))
     print(f"curves: {run} simulated, log in {log}")
 
 
@@ -320,8 +323,48 @@ def gain_cm_curve(summary):
     return save(fig, "gain_cm", "gain_cm")
 
 
+def linearity_curve(summary):
+    (corner, folder), = run_folders("linearity")
+    path = folder / "linearity.csv"
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    try:
+        inputs = np.array([float(row["input_mv"]) for row in rows]) * 1e-3
+        outputs = np.array([float(row["output_mv"]) for row in rows]) * 1e-3
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"{path}: no input_mv and output_mv columns of numbers") from None
+    fit = line_fit(inputs, outputs)
+    deviation = fit["deviation"] / fit["gain"]
+    worst = abs(fit["worst"] / fit["gain"])
+    full_scale = 100 * abs(fit["worst"]) / fit["span"]
+
+    fig, (top, bottom) = figure(2)
+    top.plot(inputs * 1e3, outputs * 1e3, "o", ms=3)
+    top.plot(inputs * 1e3, (fit["gain"] * inputs + fit["offset"]) * 1e3, lw=0.8, color="grey")
+    top.set_ylabel("V(OUT) - V(REF) (mV)")
+    top.set_title(f"Linearity of the Verilog-A model at {corner}, gain {fit['gain']:.4f} "
+                  f"({decibels(fit['gain']):.3f} dB)", fontsize=10)
+    bottom.plot(inputs * 1e3, deviation * 1e6, "o-", ms=3, lw=0.8)
+    bottom.set_ylabel("deviation at the input (uV)")
+    bottom.set_xlabel("V(INP) - V(INN) (mV)")
+    bottom.text(0.02, 0.9, f"largest {worst * 1e6:.3g} uV, {full_scale:.3g} % of full scale",
+                transform=bottom.transAxes, fontsize=7, va="top")
+    for axis in (top, bottom):
+        axis.grid(True, lw=0.3)
+    write_csv("linearity", ["input_mv", "output_mv", "deviation_in_uv"],
+              [inputs * 1e3, outputs * 1e3, deviation * 1e6])
+
+    bench = f"linearity ({RUNS['linearity']['deck']}), {corner}, Verilog-A model"
+    summary.append(("gain of the best straight line, -15 mV to +15 mV", f"{fit['gain']:.4f} V/V", bench))
+    summary.append(("largest deviation from the line, input-referred", f"{worst * 1e6:.3g} uV", bench))
+    summary.append(("largest deviation from the line, of full scale", f"{full_scale:.3g} %", bench))
+    return save(fig, "linearity", "linearity")
+
+
 PLOTS = {"wake": wake_curve, "gain": gain_curve, "cmrr": cmrr_curve, "noise": noise_curve,
-         "gain_cm": gain_cm_curve}
+         "gain_cm": gain_cm_curve, "linearity": linearity_curve}
 
 
 def plot():
@@ -329,13 +372,14 @@ def plot():
     made = {}
     for run, make in PLOTS.items():
         for _, folder in run_folders(run):
-            check_run(folder)
+            check_run(folder / RUNS[run].get("log", ""))
         made[run] = make(summary)
         print(f"curves: {made[run]}")
 
     lines = ["# Datasheet figures", "",
              "Made by scripts/curves.py (make curves) from the runs below, transistor level with the",
-             "extracted buffers of signoff/akagate.toml.", "",
+             "extracted buffers of signoff/akagate.toml, except the linearity run, which is the Verilog-A",
+             "model with its parameters from block runs at the same corner.", "",
              "| Figure | Value | Bench, corner |", "|---|---|---|"]
     lines += [f"| {name} | {value} | {bench} |" for name, value, bench in summary]
     lines += ["", "| Curve | Plot | Command |", "|---|---|---|"]

@@ -18,6 +18,8 @@ TAUS = {"tt": (1.0e-6, 0.9e-6), "slow": (1.2e-6, 1.3e-6), "fast": (0.7e-6, 0.7e-
 LEVELS = {"plus": 0.3, "minus": -0.25}
 POLE = 4e5
 NOISE = 100e-9
+# linearity: a bow of BOW x^2 on a gain of 20 over -15 mV to +15 mV in 1 mV steps
+BOW = 1.0
 
 
 def write_record(path, names, columns, log=""):
@@ -58,6 +60,14 @@ def build_runs(root, noise_total=None):
         level = 10 ** ((25.9 + 0.1 * float(value)) / 20)
         write_record(out / "gain_cm" / "spec" / "gain_curve" / f"slow_vcm_{value}" / "gain.txt",
                      ["frequency", "gain"], [freq, level / (1 + 1j * freq / POLE)])
+
+    folder = out / "linearity" / "spec" / "linearity" / "tt"
+    (folder / "linearity").mkdir(parents=True)
+    (folder / "linearity" / "run.log").write_text("Total elapsed time (seconds) = 1.0\n")
+    inputs = np.arange(-15, 16) * 1e-3
+    lines = ["input_mv,output_mv,deviation_out_uv"]
+    lines += [f"{1e3 * vin:.4f},{1e3 * (20 * vin + BOW * vin ** 2):.6f},0" for vin in inputs]
+    (folder / "linearity.csv").write_text("\n".join(lines) + "\n")
     return out
 
 
@@ -70,7 +80,7 @@ def figures(summary):
     rows = {}
     for line in summary.splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) == 3 and re.match(r"^-?[0-9.]+ ", cells[1]):
+        if len(cells) == 3 and re.match(r"^-?[0-9.]+(e[+-]?[0-9]+)? ", cells[1]):
             rows[(cells[0], cells[2].split(", ")[1])] = float(cells[1].split()[0])
     return rows
 
@@ -101,8 +111,12 @@ def test_plot_known_answers(tmp_path):
                                                                                 abs=0.01)
     assert rows[("lowest gain at 1 kHz over the common-mode range", "slow")] == pytest.approx(25.925, abs=0.001)
     assert rows[("highest gain at 1 kHz over the common-mode range", "slow")] == pytest.approx(25.98, abs=0.001)
+    # the mean of x^2 over the grid is 80 mV^2, so the ends lie 145 uV above the line at OUT
+    assert rows[("gain of the best straight line, -15 mV to +15 mV", "tt")] == pytest.approx(20.0, abs=1e-4)
+    assert rows[("largest deviation from the line, input-referred", "tt")] == pytest.approx(7.25, abs=0.01)
+    assert rows[("largest deviation from the line, of full scale", "tt")] == pytest.approx(0.02417, abs=1e-4)
 
-    for name in ("wake", "gain_phase", "cmrr", "noise", "gain_cm"):
+    for name in ("wake", "gain_phase", "cmrr", "noise", "gain_cm", "linearity"):
         png = tmp_path / "doc" / f"curve_{name}.png"
         assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert png.stat().st_size < curves.MAX_PNG_BYTES
@@ -110,7 +124,8 @@ def test_plot_known_answers(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing_record", "garbled_record", "unfinished_run", "ngspice_error",
-                                    "noise_total_disagrees", "unsettled_wake"])
+                                    "noise_total_disagrees", "unsettled_wake", "garbled_linearity",
+                                    "unfinished_linearity"])
 def test_plot_fails_on_a_broken_run(tmp_path, damage):
     out = build_runs(tmp_path, noise_total=2e-6 if damage == "noise_total_disagrees" else None)
     slow = out / "wake" / "spec" / "wake_curve" / "slow"
@@ -128,6 +143,19 @@ def test_plot_fails_on_a_broken_run(tmp_path, damage):
         lines = path.read_text().splitlines()
         time = float(lines[-1].split()[0])
         path.write_text("\n".join(lines + [f" {time + 1e-9:.10e}  1.0000000000e+00"]) + "\n")
+    elif damage == "garbled_linearity":
+        path = out / "linearity" / "spec" / "linearity" / "tt" / "linearity.csv"
+        path.write_text(path.read_text().replace("-14.0000", "-14.00x0", 1))
+    elif damage == "unfinished_linearity":
+        (out / "linearity" / "spec" / "linearity" / "tt" / "linearity" / "run.log").write_text("")
     result = plot(tmp_path)
     assert result.returncode != 0
     assert result.stderr.startswith("curves: ")
+
+
+def test_linearity_runs_the_model_bench_of_the_records():
+    words = curves.command("linearity")
+    assert words[:4] == ["signoff", "sim", "benches/records/records.toml", "linearity"]
+    assert words[words.index("--corner") + 1] == "tt"
+    assert curves.command("wake")[2] == curves.CONFIG
+    assert "benches/records/records.toml linearity" in curves.caption("linearity").replace("\n", " ")
