@@ -93,6 +93,8 @@ make layout   # the drawn buffer's GDS; make layout-png renders doc/akagate_fgbu
 make layout-rules       # LU.b and wide-line spacing margins of the drawn buffer
 make diffamp-two-stage  # the difference stage alone against the best two-stage, outside CI
 make curves   # the datasheet curves in doc/ and their figures in build/curves/summary.md, outside CI
+make linearity   # the Verilog-A model's linearity at tt, slow and fast, in build/records/linearity.md, outside CI
+make duty-cycle  # 100 duty-cycled wakes of the Verilog-A model at tt, in build/records/duty-cycle.md, outside CI
 .ci/run       # CI: build, tests, signoff run on each configuration, CPU time of each run, pending list
 ```
 
@@ -104,7 +106,7 @@ make curves   # the datasheet curves in doc/ and their figures in build/curves/s
 | rtl/akagate_ctrl.sv | control logic, synthesised by scripts/synth_ctrl.ys; scripts/ctrl_spice.py types out its transistor-level netlist |
 | spice/akagate.sp | top level, hand-written, with wire-load estimates |
 | layout/akagate_fgbuf.tcl | the drawn input buffer, a Magic script; scripts/extblock.py adds the rppd marker that Magic leaves out |
-| benches/ | ngspice decks, one per bench name; benches/curves/ holds the configuration and decks of the datasheet curves |
+| benches/ | ngspice decks, one per bench name; benches/curves/ holds the configuration and decks of the datasheet curves, and benches/records/ those of the model's long records (doc/notes/model_records.md) |
 | scripts/ | generators, the bench helpers fixture_nodes.py, loop_netlist.py (the loop bench's probed top level), mos_vds.py and bench_cpu.py, and measure.py and curves.py, which read the simulation records and draw the datasheet curves |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
