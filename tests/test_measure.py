@@ -10,12 +10,13 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from measure import (ac_response, bandwidth, capacitor_groups, cmrr_db, crossing, decibels, error_pct,  # noqa: E402
-                     gain_phase_at, integrated_noise, line_fit, mean_between, read_wrdata, settling_time,
-                     slew_rate, wake_up, worst)
+from measure import (ac_response, bandwidth, capacitor_groups, cmrr_db, crossing, gain_phase_at,  # noqa: E402
+                     integrated_noise, mean_between, read_wrdata, settling_time, slew_rate, worst)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 TAU = 1e-6
+
+from measure import decibels, error_pct, line_fit, wake_up  # noqa: E402
 
 
 def write_rows(path, header, rows):
