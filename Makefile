@@ -118,8 +118,8 @@ diffamp-two-stage: $(DIFFAMP_CORNERS:%=build/diffamp/%/diffamp_corner.inc) build
 	done
 
 # datasheet curves, outside CI: plots in doc/, tables and summary.md in build/curves/
-# the Verilog-A model's linearity curve joins CURVES when the model and its bench are built
-CURVES := wake gain cmrr noise gain_cm
+# linearity is the Verilog-A model, from the bench of make linearity at tt
+CURVES := wake gain cmrr noise gain_cm linearity
 CURVE_DECKS := gain_sweep cmrr_sweep noise_sweep
 CURVE_BENCHFILES := $(CURVE_DECKS:%=build/bench/curves/%_nodes.inc) $(CURVE_DECKS:%=build/bench/curves/%_restart.inc)
 
@@ -130,6 +130,30 @@ curves: all $(CURVE_BENCHFILES)
 	  $(PYTHON) scripts/bench_cpu.py build/curves/$$run || exit 1; \
 	done
 	$(PYTHON) scripts/curves.py plot
+
+# long records of the Verilog-A model, outside CI: per target its bench of RECORDS_CONFIG and
+# its corners; figures and tables in build/records/TARGET.md, runs under build/records/TARGET/
+RECORDS := linearity duty-cycle
+RECORDS_CONFIG := benches/records/records.toml
+record_linearity := linearity tt slow fast
+record_duty-cycle := duty_cycle tt
+.PHONY: $(RECORDS)
+
+$(RECORDS): all
+	rm -rf build/records/$@ build/records/$@.md
+	mkdir -p build/records
+	@set -- $(record_$@); bench=$$1; shift; corners=$$(echo $$* | tr ' ' ,); \
+	command="signoff sim $(RECORDS_CONFIG) $$bench --corner $$corners --samples 0 --out build/records/$@ -j 2"; \
+	echo "$$command"; \
+	$$command > build/records/$@.log 2>&1 || { cat build/records/$@.log; echo "$@: $$command failed"; exit 1; }; \
+	cat build/records/$@.log; \
+	{ printf '# Record %s of the Verilog-A model\n\nMade by `%s`.\n\n' $@ "$$command"; \
+	  for corner in $$*; do \
+	    table=build/records/$@/spec/$$bench/$$corner/$$bench.md; \
+	    test -s $$table || { echo "$@: no $$table" >&2; exit 1; }; \
+	    cat $$table; echo; \
+	  done; } > build/records/$@.md.part && mv build/records/$@.md.part build/records/$@.md
+	@echo "$@: build/records/$@.md"
 
 clean:
 	rm -rf build
