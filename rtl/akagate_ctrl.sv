@@ -16,11 +16,19 @@ module akagate_ref_phase (
   input  logic reset,
   input  logic gate_reset,
   input  logic plates_signal_n,
-  output logic plates_ref,
   output logic plates_ref_n
 );
   assign plates_ref_n = ~((reset | gate_reset) & plates_signal_n);
-  assign plates_ref   = ~plates_ref_n;
+endmodule
+
+// pr follows prb, so that ps, which waits for pr, also waits for both halves
+// of the REF switches to open
+(* keep_hierarchy *)
+module akagate_ref_complement (
+  input  logic plates_ref_n,
+  output logic plates_ref
+);
+  assign plates_ref = ~plates_ref_n;
 endmodule
 
 (* keep_hierarchy *)
@@ -82,8 +90,12 @@ module akagate_ctrl (
     .reset           (reset),
     .gate_reset      (gr),
     .plates_signal_n (psb),
-    .plates_ref      (pr),
     .plates_ref_n    (prb)
+  );
+
+  akagate_ref_complement u_ref_complement (
+    .plates_ref_n (prb),
+    .plates_ref   (pr)
   );
 
   akagate_signal_phase u_signal (
