@@ -18,7 +18,7 @@ CORNER ?= tt
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists benchfiles layout layout-png layout-rules diffamp-two-stage test signoff $(BENCHES) clean
+.PHONY: all netlists benchfiles layout layout-png layout-rules diffamp-two-stage ctrl-flow test signoff $(BENCHES) clean
 
 all: netlists benchfiles layout
 
@@ -70,7 +70,13 @@ build/gds/akagate_fgbuf.gds: layout/akagate_fgbuf.tcl scripts/extblock.py
 layout-png: build/gds/akagate_fgbuf.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/akagate_fgbuf_layout.png
 
-test: all
+# the control logic through the stock ORFS flow and its timing runs, under a minute
+ctrl-flow: build/ctrl_flow/figures.txt
+
+build/ctrl_flow/figures.txt: build/spice/akagate_ctrl.sp scripts/ctrl_flow.py scripts/ctrl_netlist.py $(wildcard scripts/ctrl_flow/*)
+	$(PYTHON) scripts/ctrl_flow.py
+
+test: all ctrl-flow
 	$(PYTHON) -m pytest -q tests
 
 $(BENCHES): all
