@@ -82,7 +82,8 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
    * - R10
      - Gate tunnelling of devices held on in power-down eats the 200 nA budget.
      - medium
-     - Eight logic cells, clamps where possible.
+     - Ten logic cells with x2 to x4 drive on the switch lines only (L1), clamps where
+       possible.
      - supply bench at fast; REF current in power-down is printed.
    * - R11
      - The 0.1 % settling band is finer than the default tolerance.
@@ -215,3 +216,38 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - Its loop is broken at the sense wire of MI2 in the probed copy of the bias cell,
        with reset held and released (``doc/notes/vfg_driver_loop.md``).
      - Row ``phase_margin_vfg`` at every corner.
+   * - L1
+     - The release chain from rdy to psb took 16.4 ns at the slow Liberty, with
+       single-strength cells on 0.15 pF to 0.35 pF of switch gates; prb (o21ai_1) and
+       psb (inv_1) were above their cells' 0.3 pF limit at the largest load. In the
+       transistors at ss, 1.08 V, -40 C, rdy to psb took 15.6 ns.
+     - medium
+     - The switch lines are driven by x2 to x4 cells chosen in synthesis (and2_2 on gr,
+       an or2 and a nand2_2 on prb, inv_4 on pr and psb, nor2_2 on ps, or2_2 on bal);
+       pd and hold stay x1 on 0.1 pF and 0.01 pF. Ten cells; rdy to psb 7.5 ns in the
+       transistors at slow, power-down 142.4 nA at fast
+       (``doc/notes/ctrl_flow.md``).
+     - Rows ``logic_slack_slow`` and ``logic_slack_fast`` (ctrl_flow, 10 ns bound on
+       the release chain; the old netlist gives -6.2 ns at slow); the drive test in
+       ``tests/test_ctrl_flow.py``; rows ``supply_power_down`` and
+       ``supply_power_down_total`` at fast.
+   * - L2
+     - OpenSTA breaks the interlock loops at pr to gr and psb to prb, so the
+       reset-rising order is never timed.
+     - medium
+     - Each direction is timed in a run of its own at the slow and fast Liberty, with
+       the other direction's loop arcs disabled by set_disable_timing. The installed
+       OpenSTA still cuts loops of its own choice before it applies the constraint, so
+       each run also detaches the disabled inputs (their capacitance moved to the port
+       load) and fails if a cut of the tool's remains.
+     - Rows ``logic_slack_slow`` and ``logic_slack_fast`` over four runs; each run
+       reports the path along its phase order from rdy.
+   * - L3
+     - Without keep_hierarchy Yosys reduces the interlock to plain functions of the
+       internal reset, every phase switches at once, and no test guards it.
+     - high
+     - Tests check the order and the loops in the flow's routed netlist and compare the
+       placed cells with ``build/spice/akagate_ctrl.sp``; the flow script runs the same
+       checks. A planted copy of the synthesis without keep_hierarchy makes the order
+       test fail.
+     - ``tests/test_ctrl_flow.py`` after ``make ctrl-flow``; bench ``ctrl_flow``.

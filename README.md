@@ -50,8 +50,10 @@ The input buffers A1 and A2 are simulated as extracted from their drawn layout (
 | phase_margin_vfg (reset held and released) | at least 55 deg | 62.8 deg | 63.1 deg | loop, slow |
 | noise (10 Hz to 1 kHz, input-referred, .noise estimate) | at most 20 uV rms | 15.1 uV | 15.5 uV | noise, tt |
 | supply_active | at most 180 uA | 116.3 uA | 116.3 uA | supply, tt |
-| supply_power_down (VDD pin) | at most 200 nA | 111.2 nA | 111.8 nA | supply, fast |
+| supply_power_down (VDD pin) | at most 200 nA | 142.4 nA | | supply, fast |
 | bias_start_up (EN step, EN toggle, 100 us VDD ramp) | at most 5 us | 0.53 us | | startup, tt |
+| logic_route (routing violations of the control logic) | 0 | 0 | | ctrl_flow |
+| logic_slack_slow, logic_slack_fast (worst setup or hold slack, 5 % derate) | at least 0 ns | 0.493 ns slow, 0.223 ns fast | | ctrl_flow |
 
 The drawn buffer has its own configuration, signoff/akagate_fgbuf.toml, which ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, 148,351 um2, and phase_margin_buffer (the buffer in its own capacitive feedback with its drawn twin as load) of 58.7 deg at slow, 61.6 deg at fast and 65.8 deg at tt (buffer_loop bench). scripts/layout_rules.py measures 4.94 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and at least 0.36 um of margin on every wide-line spacing rule that applies (`make layout-rules`).
 
@@ -62,7 +64,7 @@ The project adds its own rows:
 | vfg_settled (vfg movement in the last 0.5 us before release) | at most 2 mV | 0.15 mV | wake, fast |
 | vfg_settled_low_supply (fast process, 1.08 V) | at most 2 mV | 1.39 mV | wake, fast, 1.08 V |
 | fixture_transfer (gate transfer under the fixture against the real release) | at most 2 % | 0.33 % | gain_cm, fast, 0.8 V |
-| supply_power_down_total (VDD and REF source, load included) | at most 200 nA | 133.7 nA | supply, fast |
+| supply_power_down_total (VDD and REF source, load included) | at most 200 nA | 164.9 nA | supply, fast |
 | output_impedance_power_down | at least 0.5 Mohm | 0.97 Mohm | supply, fast |
 | drift_common_mode (0.25 V and 0.8 V common mode) | at most 1 mV | 0.0031 mV | drift, fast |
 | drift_hot_low_supply (1.08 V, 85 C, 0.25 V) | at most 1 mV | 0.0032 mV | drift, fast |
@@ -79,11 +81,11 @@ The project adds its own rows:
 | injector_off (start-up injector once started) | at most 100 mV | 7.3 mV | startup, slow |
 | bias_start_up_slow_ramp (akagate_bias alone, 1 ms ramp) | at most 5 us | 0 us | startup_bias |
 
-Extraction moved the gain by at most 0.001 dB and the slow wake by 0.04 us, slowed the typical wake by 0.38 us and cut the buffers' phase margin by 4.2 deg at slow. The active current at fast, which no row holds, is 182.9 uA (supply bench). One bench at one corner runs with `signoff sim signoff/akagate.toml BENCH --corner CORNER`, or `make BENCH CORNER=CORNER` for nominal devices. The small-signal benches (gain, gain_cm, cmrr, loop, noise) first wake the amplifier for real; each floating gate is then held by a noiseless 1 Tohm bench resistor at the voltage that the wake left, and its DC level is pinned by a 1e12 H inductor, open above 1 Hz, that carries the gate current. The noise figure is an estimate from .noise with that fixture. The model, the logic benches and flow, and the datasheet are not built yet; they stand in signoff/pending with the rows that wait for them. Runs outside CI are recorded under doc/notes: the corner crossings (crossings.md), the wakes at the common-mode ends, with RST low and under a halved tolerance, and the attempt toward the 2 us stretch (wake_runs.md), and the best two-stage difference stage (akagate_diffamp.md).
+Extraction moved the gain by at most 0.001 dB and the slow wake by 0.04 us, slowed the typical wake by 0.38 us and cut the buffers' phase margin by 4.2 deg at slow. The active current at fast, which no row holds, is 182.9 uA (supply bench). One bench at one corner runs with `signoff sim signoff/akagate.toml BENCH --corner CORNER`, or `make BENCH CORNER=CORNER` for nominal devices. The small-signal benches (gain, gain_cm, cmrr, loop, noise) first wake the amplifier for real; each floating gate is then held by a noiseless 1 Tohm bench resistor at the voltage that the wake left, and its DC level is pinned by a 1e12 H inductor, open above 1 Hz, that carries the gate current. The noise figure is an estimate from .noise with that fixture. The control logic goes through the kit's stock OpenROAD flow with its own slow and fast timing runs (ctrl_flow bench, doc/notes/ctrl_flow.md); the power-down and logic figures above are from the single-bench runs recorded there, after its switch drivers were sized. The model, the logic bench and the datasheet are not built yet; they stand in signoff/pending with the rows that wait for them. Runs outside CI are recorded under doc/notes: the corner crossings (crossings.md), the wakes at the common-mode ends, with RST low and under a halved tolerance, and the attempt toward the 2 us stretch (wake_runs.md), and the best two-stage difference stage (akagate_diffamp.md).
 
 ## Use
 
-The tools are those of the machine: xschem, Yosys (with read_slang), ngspice 45, Magic, Python 3 with pytest and the klayout module, and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; while rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
+The tools are those of the machine: xschem, Yosys (with read_slang), ngspice 45, Magic, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Python 3 with pytest and the klayout module, and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; while rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ```
 make wake     # a wake at typical: prints gain_db, t_wake_us and the other wake figures
@@ -91,6 +93,7 @@ make test     # the tests of the project's scripts
 make signoff  # every row, corner and planted fault, of the amplifier and of the drawn buffer
 make layout   # the drawn buffer's GDS; make layout-png renders doc/akagate_fgbuf_layout.png
 make layout-rules       # LU.b and wide-line spacing margins of the drawn buffer
+make ctrl-flow          # the control logic through ORFS and its timing runs (part of make test)
 make diffamp-two-stage  # the difference stage alone against the best two-stage, outside CI
 .ci/run       # CI: build, tests, signoff run on each configuration, CPU time of each run, pending list
 ```
@@ -101,6 +104,7 @@ make diffamp-two-stage  # the difference stage alone against the best two-stage,
 |---|---|
 | xschem/ | leaf cells akagate_bias, akagate_fgbuf and akagate_diffamp, drawn by hand, and the resistor network akagate_rnet, typed out by scripts/schematics/akagate_rnet.py |
 | rtl/akagate_ctrl.sv | control logic, synthesised by scripts/synth_ctrl.ys; scripts/ctrl_spice.py types out its transistor-level netlist |
+| scripts/ctrl_flow.py, scripts/ctrl_flow/ | the control logic through the stock ORFS flow for ihp-sg13g2, its SDC and timing runs; scripts/ctrl_netlist.py compares its cells and checks the phase order |
 | spice/akagate.sp | top level, hand-written, with wire-load estimates |
 | layout/akagate_fgbuf.tcl | the drawn input buffer, a Magic script; scripts/extblock.py adds the rppd marker that Magic leaves out |
 | benches/ | ngspice decks, one per bench name |
