@@ -5,6 +5,7 @@ The flow's netlists are read from build/ctrl_flow after `make ctrl-flow`; withou
 those tests fail. Hand-written cases are in tests/cases/ctrl_flow/.
 """
 import json
+import os
 import pathlib
 import shutil
 import subprocess
@@ -22,7 +23,7 @@ CASES = ROOT / "tests" / "cases" / "ctrl_flow"
 SCRIPT = ROOT / "scripts" / "ctrl_netlist.py"
 FLOW = ROOT / "build" / "ctrl_flow" / "results" / "ihp-sg13g2" / "akagate_ctrl" / "base"
 SPICE = ROOT / "build" / "spice" / "akagate_ctrl.sp"
-KIT = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell")
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 
 
 def reference(tmp_path):
