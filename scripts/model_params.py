@@ -15,6 +15,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -49,9 +50,13 @@ def corner():
 
 
 def spiceinit(folder, osdi=None):
-    """The kit's .spiceinit beside a deck, with the model's library when it is used."""
+    """The kit's .spiceinit beside a deck, with the sign-off configuration's own init
+    lines, and with the model's library when it is used."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    with open(ROOT / "signoff" / "akagate.toml", "rb") as handle:
+        for line in tomllib.load(handle).get("spice", {}).get("init", []):
+            text += f"\n{line}\n"
     if osdi is not None:
         text += f"\nosdi '{osdi}'\n"
     (folder / ".spiceinit").write_text(text)
