@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second review of the plan added four
-cases (S1 to S4). Each finding below has its failing case, its severity, the fix that
+cases (S1 to S4). The first landing was reviewed by reading its netlists and rerunning its
+decks (D1 to D8, L1 to L3), and the corrected plan by reading it with single-device runs
+(F1 to F5). Each finding below has its failing case, its severity, the fix that
 the design carries, and the bench, row or recorded run that covers it. Rows are those of
 ``signoff/akagate.toml`` and its included limits; runs outside CI are recorded under
 ``doc/notes``.
@@ -117,8 +119,9 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - The clockless control logic gives static timing nothing to time.
      - medium
      - Virtual clock and max-delay bounds in the flow's constraints.
-     - Still to come with the logic part (``logic_slack_slow``, ``logic_slack_fast``,
-       pending).
+     - Rows ``logic_slack_slow`` and ``logic_slack_fast`` (bench ``ctrl_flow``): release
+       and reset-rising runs at the slow and fast Liberty, 5 % derate, 10 ns bound on
+       every path from EN, RST and bias-ready (see L1 and L2).
    * - R16
      - A small plate switch at mid-supply adds about 120 kohm to the feedback path.
      - medium
@@ -222,6 +225,40 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - Its loop is broken at the sense wire of MI2 in the probed copy of the bias cell,
        with reset held and released (``doc/notes/vfg_driver_loop.md``).
      - Row ``phase_margin_vfg`` at every corner.
+   * - F1
+     - A vfg built from device terms alone has no supply term, so the lowest gate falls
+       to about 0.04 V at ff, 1.32 V, 85 C or leaves no window at ss, 1.08 V, -40 C.
+     - high
+     - vfg is 0.64 REF from an rppd divider (see D1).
+     - Own rows ``gain_fast_common_mode``, ``gate_floor`` and
+       ``gate_floor_hot_low_supply``.
+   * - F2
+     - A boost phase ended by the logic lands 20 ns to 50 ns before the release, and
+       waiting 3 us after it puts the slow wake near 10.2 us.
+     - medium
+     - The boost ends inside akagate_bias, switched at the gates of its devices (see D3).
+     - Own rows ``bias_release_kick`` and ``wake_up_mismatch``; row ``wake_up``.
+   * - F3
+     - The kit's Magic generator clamps cap_cmim at 30 um, and a ring of unit dummies
+       needs 0.14 mm2 to 0.16 mm2.
+     - medium
+     - Units of 36.45 um painted directly, in a 10 by 6 common-centroid array with
+       dummies (``doc/notes/akagate_fgbuf_layout.md``).
+     - signoff/akagate_fgbuf.toml (DRC, LVS, 148,351 um2).
+   * - F4
+     - A 1 ms supply ramp on the whole amplifier takes about 250 s of CPU.
+     - medium
+     - 100 us ramp on the whole amplifier; the 1 ms ramp on akagate_bias alone.
+     - Benches ``startup`` and ``startup_bias``; CPU time of every run in CI
+       (``scripts/bench_cpu.py``, 120 s limit).
+   * - F5
+     - Switch drivers of x8 leak about 15 nA each in power-down at fast, and the logic
+       bench has no source for the model's parameters.
+     - medium
+     - x2 to x4 drivers (see L1); ctrl_sim makes its own block runs at tt, and the model
+       takes the RTL's phase outputs as its switch inputs.
+     - Rows ``supply_power_down`` and ``supply_power_down_total`` at fast; bench
+       ``ctrl_sim``.
    * - L1
      - The release chain from rdy to psb took 16.4 ns at the slow Liberty, with
        single-strength cells on 0.15 pF to 0.35 pF of switch gates; prb (o21ai_1) and
