@@ -85,23 +85,24 @@ The order check reads the routed netlist and requires that each phase net depend
 
 ## Analog runs
 
-The new control netlist was simulated in the analog benches with the extracted buffers. Before is the previous revision (the single-strength netlist), after is this one.
+The new control netlist was simulated in the analog benches with the extracted buffers. Before is the previous revision (single-strength netlist, rshunt 1e15, default operating point), after is this one with the simulator settings described at the end of this section.
 
 | Figure | Before | After | Command |
 |---|---|---|---|
-| t_wake_us, slow | 7.8639 us | 7.8634 us | `signoff sim signoff/akagate.toml wake --corner slow --samples 0 -j 2` |
+| t_wake_us, slow | 7.8639 us | 7.8648 us | `signoff sim signoff/akagate.toml wake --corner slow --samples 0 -j 2` |
 | gain_db, slow | 25.964 dB | 25.964 dB | same |
-| bias_kick_pct, slow | 2.180 % | 2.191 % | same |
+| vfg_err_mv, slow | 0.0145 mV | 0.0117 mV | same |
+| bias_kick_pct, slow | 2.180 % | 2.212 % | same |
 | iq_pd_na, fast | 111.24 nA | 142.43 nA | `signoff sim signoff/akagate.toml supply --corner fast --samples 0 -j 2` |
-| iq_pd_total_na, fast | 133.69 nA | 164.87 nA | same |
+| iq_pd_total_na, fast | 133.69 nA | 164.88 nA | same |
 
 Both power-down figures stay below the 200 nA limit of the specification.
 
-The edges were measured in a scratch copy of the wake deck from the slow run folder (run.sp and cells.spice, the kit's .spiceinit beside it), with the control block replaced by one transient to 4.8 us with a 1 ns maximum step and measurements at half the supply, run by `ngspice -b edges2.sp`. rdy itself rises in 21.7 ns (10 % to 90 %), and each delay is taken from rdy crossing half the supply.
+The edges were measured in a scratch copy of the wake deck from each slow run folder (run.sp and cells.spice, the kit's .spiceinit beside it), with the control block replaced by one transient to 4.8 us with a 1 ns maximum step and measurements at half the supply, run by `ngspice -b edges2.sp`. rdy itself rises in 21.7 ns (10 % to 90 %), and each delay is taken from rdy crossing half the supply.
 
 | Edge at ss, 1.08 V, -40 C | Before | After |
 |---|---|---|
-| reset falls | 2.50 ns | 2.59 ns |
+| reset falls | 2.50 ns | 2.61 ns |
 | gr falls | 3.39 ns | 3.42 ns |
 | prb rises | 6.64 ns | 4.36 ns |
 | pr falls | 9.81 ns | 5.13 ns |
@@ -111,4 +112,8 @@ The edges were measured in a scratch copy of the wake deck from the slow run fol
 
 With the default 20 ns maximum step the same decks gave 15.56 ns and 7.47 ns for psb. The order holds in both, every phase crossing after the one before it.
 
-With this netlist, Newton, gmin and source stepping fail on the whole amplifier at slow, as they did before, and the default transient operating point that used to rescue them stopped on a timestep too small in the wake, gain and startup benches at slow. signoff/akagate.toml therefore sets `optran 1 1 1 10n 20u 10u`, which ramps the supplies over 10 us in the transient operating point. Decks whose operating point converges by Newton, gmin or source stepping still take the same path. With it, wake at tt, slow and fast, gain and gain_cm at slow and fast, startup at slow and fast, startup_bias and loop at slow, noise and supply at tt, drift and supply at fast ran without error (`signoff sim signoff/akagate.toml BENCH --corner CORNER --samples 0 -j 2`), and the wake figures at tt and fast were equal to those without it. The slowest wake run at slow took 72 s of CPU against 58 s before. The cmrr bench (30 samples) and the loop bench at tt and fast were not run.
+### Simulator settings
+
+Newton, gmin and source stepping failed on the whole amplifier at slow before this change too, and the default transient operating point (no supply ramp) rescued it. With the sized netlist that transient stopped on a timestep too small in the wake, gain and startup benches at slow. In a trial merge with the model part, the model's block run of one buffer with the control cells (fgbuf_tran) stopped on a timestep too small at 3.77 us at tt, before the release, and the model bench's transistor wake failed its operating point at slow. Netlist variants that differ in one cell's strength passed or failed these decks at random, and so did small changes of the options, so the fix was made in the simulator settings rather than by choosing cells. signoff/akagate.toml now sets rshunt to 1e14 ohm (1e15 before), with which gmin stepping converges on the wake at slow and the buffer's block run goes through, and `optran 1 1 1 10n 20u 10u`, which ramps the supplies over 10 us in the transient operating point where stepping still fails (gain and startup at slow). The shunts draw about 10 fA per node, and iq_pd_na at fast moved by 3 pA. The optran line reaches the decks that signoff writes. The model bench runs ngspice itself, and needed only the shunt.
+
+With these settings, wake at tt, slow and fast, gain and startup at slow, gain_cm and drift at fast, and noise and supply at tt and supply at fast ran without error on this branch (`signoff sim signoff/akagate.toml BENCH --corner CORNER --samples 0 -j 2`). In the trial merge, the model bench at tt, slow and fast, ctrl_sim at tt, and wake, gain, gain_cm, startup and loop at slow met their rows. The slowest wake run at slow took 37.9 s of CPU, against 58.1 s before, when its operating point needed the transient. cmrr (30 samples), loop at tt and fast, gain at tt and fast, startup at tt and fast and the planted faults were not run.
