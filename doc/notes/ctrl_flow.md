@@ -114,6 +114,6 @@ With the default 20 ns maximum step the same decks gave 15.56 ns and 7.47 ns for
 
 ### Simulator settings
 
-Newton, gmin and source stepping failed on the whole amplifier at slow before this change too, and the default transient operating point (no supply ramp) rescued it. With the sized netlist that transient stopped on a timestep too small in the wake, gain and startup benches at slow. In a trial merge with the model part, the model's block run of one buffer with the control cells (fgbuf_tran) stopped on a timestep too small at 3.77 us at tt, before the release, and the model bench's transistor wake failed its operating point at slow. Netlist variants that differ in one cell's strength passed or failed these decks at random, and so did small changes of the options, so the fix was made in the simulator settings rather than by choosing cells. signoff/akagate.toml now sets rshunt to 1e14 ohm (1e15 before), with which gmin stepping converges on the wake at slow and the buffer's block run goes through, and `optran 1 1 1 10n 20u 10u`, which ramps the supplies over 10 us in the transient operating point where stepping still fails (gain and startup at slow). The shunts draw about 10 fA per node, and iq_pd_na at fast moved by 3 pA. The optran line reaches the decks that signoff writes. The model bench runs ngspice itself, and needed only the shunt.
+Newton, gmin and source stepping failed on the whole amplifier at slow before this change too, and the default transient operating point (no supply ramp) rescued it. With the sized netlist that transient stopped on a timestep too small in the wake, gain and startup benches at slow. In a trial merge with the model part, the model's block run of one buffer with the control cells (fgbuf_tran) stopped on a timestep too small at 3.77 us at tt, before the release, and the model bench's transistor wake failed its operating point at slow. Netlist variants that differ in one cell's strength passed or failed these decks at random, and so did small changes of the options, so the fix was made in the simulator settings rather than by choosing cells. signoff/akagate.toml now sets rshunt to 1e14 ohm (1e15 before), with which gmin stepping converges on the wake at slow and the buffer's block run goes through, and `optran 1 1 1 10n 20u 10u`, which ramps the supplies over 10 us in the transient operating point where stepping still fails (gain and startup at slow). The shunts draw about 10 fA per node, and iq_pd_na at fast moved by 3 pA. The optran line reaches the decks that signoff writes, and scripts/model_params.py adds the configuration's init lines to the .spiceinit of every run that the model bench and the model's records start themselves.
 
 With these settings, wake at tt, slow and fast, gain and startup at slow, gain_cm and drift at fast, and noise and supply at tt and supply at fast ran without error on this branch (`signoff sim signoff/akagate.toml BENCH --corner CORNER --samples 0 -j 2`). In the trial merge, the model bench at tt, slow and fast, ctrl_sim at tt, and wake, gain, gain_cm, startup and loop at slow met their rows. The slowest wake run at slow took 37.9 s of CPU, against 58.1 s before, when its operating point needed the transient. cmrr (30 samples), loop at tt and fast, gain at tt and fast, startup at tt and fast and the planted faults were not run.

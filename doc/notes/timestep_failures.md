@@ -9,6 +9,6 @@ Single runs stopped with "Timestep too small" (time step 2.5e-20 s) at three kin
 | 3 | reltol=1e-4 trtol=1 method=gear | those two passed; the fast wake stopped at release |
 | 4 | adds rshunt=1e15 | those passed; the slow gain bench stopped at the ready edge |
 
-Every failure in attempts 2 to 4 fell at the start of the bias-ready edge, where the timer's weak PMOS latch (0.22/1) snapped the inverter node. With that latch removed, or with 20 fF added on the inverter node or on RDY, the slow gain run passed. The latch was removed (see akagate_bias.md), and the options of attempt 4 were kept: trtol=1 limits the step at the fast edges of the logic, and 1e15 ohm from every node to ground gives the capacitor-only clusters of a released gate and its plates a DC path without loading them (0.3 fA at 0.3 V).
+Every failure in attempts 2 to 4 fell at the start of the bias-ready edge, where the timer's weak PMOS latch (0.22/1) snapped the inverter node. With that latch removed, or with 20 fF added on the inverter node or on RDY, the slow gain run passed. The latch was removed (see akagate_bias.md), and the options of attempt 4 were kept: trtol=1 limits the step at the fast edges of the logic, and a shunt from every node to ground gives the capacitor-only clusters of a released gate and its plates a DC path without loading them (0.3 fA at 0.3 V with 1e15 ohm). The shunt is now 1e14 ohm, with a supply-ramped transient operating point, since the control logic's switch drivers were sized (doc/notes/ctrl_flow.md).
 
 After that change, 30 wake runs (tt, slow and fast, 10 mismatch samples each, `signoff sim signoff/akagate.toml wake --corner CORNER --samples 10`) and a whole `signoff run` finished with no time-step failure.
