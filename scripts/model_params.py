@@ -218,6 +218,18 @@ def buffer(folder, include, caps):
     }
 
 
+def slew_both_ways(time, out, start, turn, sign, deck):
+    """Mean slew rate of a step at start in the direction of sign and the step back at
+    turn, each measured up to the next."""
+    first = (time >= start) & (time < turn)
+    second = time >= turn
+    there = measure.slew_rate(time[first], out[first])
+    back = measure.slew_rate(time[second], out[second])
+    if sign * there <= 0 or sign * back >= 0:
+        raise RunError(f"{deck}: the output did not follow the steps")
+    return 0.5 * (abs(there) + abs(back))
+
+
 def buffer_steps(folder, include, vdd):
     ngspice(DECKS / "fgbuf_tran.sp", folder, include)
     record = measure.read_wrdata(folder / "fgbuf_tran.dat", ["time", "v(out)", "v(gr)"])
@@ -225,13 +237,8 @@ def buffer_steps(folder, include, vdd):
     release = measure.crossing(time, record["v(gr)"], 0.5 * vdd, "fall", after=1.5e-6)
     balance = float(np.interp(release - 20e-9, time, out))
     # benches/model/fgbuf_tran.sp steps the plus input down at 8 us and up at 11 us
-    down = (time >= 8e-6) & (time < 11e-6)
-    up = time >= 11e-6
-    fall = measure.slew_rate(time[down], out[down])
-    rise = measure.slew_rate(time[up], out[up])
-    if fall >= 0 or rise <= 0:
-        raise RunError("fgbuf_tran.sp: the output did not follow the input steps")
-    return {"v_bal": balance, "slew_buf": 0.5 * (rise - fall), "t_release": release}
+    slew = slew_both_ways(time, out, 8e-6, 11e-6, -1, "fgbuf_tran.sp")
+    return {"v_bal": balance, "slew_buf": slew, "t_release": release}
 
 
 def stage(folder, include, net):
@@ -251,15 +258,10 @@ def stage(folder, include, net):
     record = measure.read_wrdata(folder / "tran" / "diffamp_tran.dat", ["time", "v(out)"])
     time, out = record["time"], record["v(out)"]
     # benches/model/diffamp_tran.sp swings the output up at 3 us and down at 10 us
-    up = (time >= 3e-6) & (time < 10e-6)
-    down = time >= 10e-6
-    rise = measure.slew_rate(time[up], out[up])
-    fall = measure.slew_rate(time[down], out[down])
-    if fall >= 0 or rise <= 0:
-        raise RunError("diffamp_tran.sp: the output did not follow the steps")
+    slew = slew_both_ways(time, out, 3e-6, 10e-6, 1, "diffamp_tran.sp")
     return {
         "a0_diff": a0, "ugf_diff": fit["ugf_hz"], "p2_diff": fit["p2_hz"],
-        "slew_diff": 0.5 * (rise - fall),
+        "slew_diff": slew,
         "out_low": float(out[time >= 1e-6].min()), "out_high": float(out.max()),
         "i_diff_active": figure(values, "i_active", "diffamp_ac.sp"),
         "i_diff_down": figure(values, "i_down", "diffamp_ac.sp"),
