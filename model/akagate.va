@@ -82,7 +82,7 @@ module akagate_model(vdd, vss, inp, inn, ref, out, pd, hold, gr, pr, ps, bal, rd
     endfunction
 
     real enable, held, gates, plates_ref, plates_signal, balance, running;
-    real tail1, tail2, tail3, gm1, gm2, gm3, drive1, drive2, drive3;
+    real tail1, tail3, gm1, gm3, drive1, drive2, drive3;
 
     analog begin
         enable = 1.0 - `on(pd);
@@ -147,8 +147,8 @@ module akagate_model(vdd, vss, inp, inn, ref, out, pd, hold, gr, pr, ps, bal, rd
         I(fgp2, vfg) <+ (gates/r_gate + g_leak)*V(fgp2, vfg);
         I(fgn2, vfg) <+ (gates/r_gate + g_leak)*V(fgn2, vfg);
 
-        // buffers: slew-limited first stage into the Miller integrator, held at the
-        // balance level while BAL is high
+        // buffers: slew-limited first stage into the Miller integrator, which follows the
+        // output while BAL is high
         tail1 = running*slew_buf*cm_buf;
         gm1 = running*`M_TWO_PI*ugf_buf*cm_buf;
         drive1 = (1.0 - balance)*tail1*tanh(gm1*V(fgp1, fgn1)/max(tail1, 1e-15));
@@ -158,7 +158,9 @@ module akagate_model(vdd, vss, inp, inn, ref, out, pd, hold, gr, pr, ps, bal, rd
         I(m2, vss) <+ ddt(cm_buf*V(m2, vss)) - drive2 + (gm1/a0_buf + g_leak)*(V(m2, vss) - v_bal)
             + balance*cm_buf/t_bal*(V(m2, vss) - V(o2, vss));
 
-        // second pole and output stage
+        // second pole and output stage; while BAL is high the stage is off and the output
+        // rests at the balance level through r_bal, so that the plates share their charge
+        // with it at the release
         I(q1, vss) <+ ddt(V(q1, vss)/(`M_TWO_PI*p2_buf)) + (1.0 - balance)*(V(q1, vss) - `rail(V(m1, vss)))
             + balance*(V(q1, vss) - V(o1, vss))*1e3;
         I(q2, vss) <+ ddt(V(q2, vss)/(`M_TWO_PI*p2_buf)) + (1.0 - balance)*(V(q2, vss) - `rail(V(m2, vss)))
