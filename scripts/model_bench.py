@@ -5,7 +5,6 @@ the transistors at the same corner, with the same deck (benches/model_wake.sp).
 Runs in SIGNOFF_DIR as a signoff command bench and prints its figures; any failed run
 exits non-zero.
 """
-import math
 import os
 import pathlib
 import sys
@@ -46,8 +45,8 @@ def wake(folder):
         finals[sign] = (final, measure.mean_between(time, record["vi"], 11e-6, 13e-6))
         band = 1e-3 * abs(final)
         if abs(out[-1] - final) > band:
-            # still outside the band at the end of the record: the wake takes at least
-            # the whole record, which is what the row is shown
+            # still outside the band at the end of the record: the wake is given the
+            # whole record, as the wake bench gives it
             times[sign] = time[-1] - EN_RISE
         else:
             times[sign] = measure.settling_time(time, out, final, band, EN_RISE)
@@ -71,14 +70,18 @@ def main():
         model_time, model_gain = wake(folder / "model_wake")
         model_params.ngspice(WAKE, folder / "transistor_wake", dut(include), name="dut.inc")
         transistor_time, transistor_gain = wake(folder / "transistor_wake")
+        figures = {
+            "wake_error_pct": abs(measure.error_pct(model_time, transistor_time)),
+            "t_wake_model_us": 1e6 * model_time,
+            "t_wake_transistor_us": 1e6 * transistor_time,
+            "gain_model_db": measure.decibels(model_gain),
+            "gain_transistor_db": measure.decibels(transistor_gain),
+        }
     except (model_params.RunError, ValueError) as error:
         sys.exit(f"model_bench: {error}")
 
-    print(f"wake_error_pct = {100 * abs(model_time / transistor_time - 1):.4g}")
-    print(f"t_wake_model_us = {1e6 * model_time:.4g}")
-    print(f"t_wake_transistor_us = {1e6 * transistor_time:.4g}")
-    print(f"gain_model_db = {20 * math.log10(abs(model_gain)):.5g}")
-    print(f"gain_transistor_db = {20 * math.log10(abs(transistor_gain)):.5g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ The input buffers use multi-input floating-gate (FGMOS) PMOS pairs. Their cap_cm
 | Block | Contents |
 |---|---|
 | akagate_fgbuf (A1, A2) | FGMOS PMOS-input Miller two-stage op-amp with Cs 40 pF, Ca 24 pF, Cc 16 pF and two Cb of 20 pF of 2 pF cap_cmim units, gate, plate and balance switches; drawn in layout |
-| akagate_diffamp (A3) | PMOS-input op-amp with nested Miller compensation |
+| akagate_diffamp (A3) | PMOS-input three-stage op-amp with nested Miller compensation |
 | akagate_rnet | R3 120 kohm, R4 480 kohm, R5 80 kohm of rppd, with a return switch that opens in power-down |
 | akagate_bias | beta-multiplier reference with start-up, bias currents, the boosted vfg driver and the ready timer |
 | akagate_ctrl | ten standard cells that sequence the reset and release phases by interlock |
