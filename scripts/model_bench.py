@@ -41,15 +41,10 @@ def wake(folder):
     for sign in ("plus", "minus"):
         record = measure.read_wrdata(folder / f"wake_{sign}.dat", ["time", "vo", "vi"])
         time, out = record["time"], record["vo"]
-        final = measure.mean_between(time, out, 11e-6, 13e-6)
+        # a wake still outside its band at the end of the record is given the whole
+        # record, as the wake bench gives it
+        times[sign], final, _ = measure.wake_up(time, out, EN_RISE, time[-1], (11e-6, 13e-6))
         finals[sign] = (final, measure.mean_between(time, record["vi"], 11e-6, 13e-6))
-        band = 1e-3 * abs(final)
-        if abs(out[-1] - final) > band:
-            # still outside the band at the end of the record: the wake is given the
-            # whole record, as the wake bench gives it
-            times[sign] = time[-1] - EN_RISE
-        else:
-            times[sign] = measure.settling_time(time, out, final, band, EN_RISE)
     gain = (finals["plus"][0] - finals["minus"][0]) / (finals["plus"][1] - finals["minus"][1])
     return measure.worst(times, "max")[1], gain
 
