@@ -77,13 +77,20 @@ def read_wrdata(path, columns):
     return {name: found[name] for name in columns}
 
 
+def _paired(x, y, least, what, kind=None):
+    """x as floats and y (as kind) after checking that both are finite, 1-D and of one
+    length of at least least."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=kind)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < least:
+        raise ValueError(f"{what} must be 1-D of the same length, at least {least}")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError(f"NaN or inf in the {what}")
+    return x, y
+
+
 def _arrays(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y)
-    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
-        raise ValueError("scale and values must be 1-D of the same length, at least 2")
-    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)):
-        raise ValueError("NaN or inf in the record")
+    t, y = _paired(t, y, 2, "scale and values")
     if not np.all(np.diff(t) > 0):
         raise ValueError("scale is not increasing")
     return t, y
@@ -222,12 +229,7 @@ def _down_crossing(freq, gain_db, level_db):
 
 
 def _gain_phase(freq, h):
-    freq = np.asarray(freq, dtype=float)
-    h = np.asarray(h, dtype=complex)
-    if freq.ndim != 1 or freq.shape != h.shape or len(freq) < 2:
-        raise ValueError("frequency and response must be 1-D of the same length, at least 2")
-    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(h)):
-        raise ValueError("NaN or inf in the response")
+    freq, h = _paired(freq, h, 2, "frequency and response", complex)
     if freq[0] <= 0 or not np.all(np.diff(freq) > 0):
         raise ValueError("frequency grid must be positive and increasing")
     if np.any(h == 0):
@@ -354,12 +356,7 @@ def line_fit(x, y):
     deviation of largest size, with its sign), worst_at (its x) and span (the line's swing
     over the range of x, the full scale that a deviation is quoted against).
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
-        raise ValueError("x and y must be 1-D of the same length, at least 3")
-    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
-        raise ValueError("NaN or inf in the points")
+    x, y = _paired(x, y, 3, "points", float)
     if np.ptp(x) == 0:
         raise ValueError("every point has the same x")
     gain, offset = np.polyfit(x, y, 1)
