@@ -56,10 +56,7 @@ def main():
     try:
         header, netlist, _ = model_params.corner()
         include = f".include {header}\n.include {netlist}\n"
-        values = model_params.parameters(folder / "params")
-        card = folder / "params" / "akagate_model.inc"
-        model_params.write_card(values, card, f"corner {os.environ.get('SIGNOFF_CORNER')}")
-        model_params.write_table(values, folder / "params" / "parameters.txt")
+        card = model_params.model_card(folder / "params")
 
         model_params.ngspice(WAKE, folder / "model_wake", dut(include, card), OSDI, "dut.inc")
         model_time, model_gain = wake(folder / "model_wake")

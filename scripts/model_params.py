@@ -8,6 +8,7 @@ signoff sets them for a command bench. Each deck of benches/model runs in a fold
 own under FOLDER, and FOLDER/akagate_model.inc receives the model card akagate_fit.
 Any failed run or unreadable record stops the script with a non-zero exit.
 """
+import functools
 import math
 import os
 import pathlib
@@ -49,14 +50,20 @@ def corner():
     return header, netlist, vdd
 
 
-def spiceinit(folder, osdi=None):
-    """The kit's .spiceinit beside a deck, with the sign-off configuration's own init
-    lines, and with the model's library when it is used."""
+@functools.cache
+def kit_spiceinit():
+    """The kit's .spiceinit with the sign-off configuration's own init lines."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     with open(ROOT / "signoff" / "akagate.toml", "rb") as handle:
         for line in tomllib.load(handle).get("spice", {}).get("init", []):
             text += f"\n{line}\n"
+    return text
+
+
+def spiceinit(folder, osdi=None):
+    """The .spiceinit beside a deck, with the model's library when it is used."""
+    text = kit_spiceinit()
     if osdi is not None:
         text += f"\nosdi '{osdi}'\n"
     (folder / ".spiceinit").write_text(text)
@@ -309,18 +316,24 @@ def write_table(values, path):
             handle.write(f"{name} {values[name]:.6g}\n")
 
 
+def model_card(folder):
+    """Block runs in folder, then the card folder/akagate_model.inc and the table
+    folder/parameters.txt; returns the card's path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    values = parameters(folder)
+    card = folder / "akagate_model.inc"
+    write_card(values, card, f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}")
+    write_table(values, folder / "parameters.txt")
+    return card
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
-    folder = pathlib.Path(argv[1]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        values = parameters(folder)
+        model_card(pathlib.Path(argv[1]).resolve())
     except (RunError, ValueError) as error:
         sys.exit(f"model_params: {error}")
-    label = f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
-    write_card(values, folder / "akagate_model.inc", label)
-    write_table(values, folder / "parameters.txt")
 
 
 if __name__ == "__main__":
