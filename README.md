@@ -1,6 +1,6 @@
 # Akagate
 
-Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, built on the sg13_lv devices of IHP SG13G2 at 1.2 V. It is powered only while a reading is taken: EN starts the bias, RST resets the floating gates of the two input buffers, and OUT settles to REF + 20 (INP - INN) within 10 us. The input buffers use multi-input floating-gate (FGMOS) PMOS pairs, so the input common mode reaches 0.25 V to 0.8 V at 1.08 V, and their capacitor ratios set the first-stage gain of 5 with no resistors. Each floating gate is reset to vfg, which akagate_bias takes as 0.64 REF from a divider of REF, so that the lowest gate stays near 0.15 V at every supply. A resistive difference stage adds a gain of 4. It is a three-stage op-amp with nested Miller compensation rather than a plain two-stage, because the best two-stage found misses the stage's gain budget at the fast corner (doc/notes/akagate_diffamp.md).
+Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, built on the sg13_lv devices of IHP SG13G2 at 1.2 V. It is powered only while a reading is taken: EN starts the bias, RST resets the floating gates of the two input buffers, and OUT settles to REF + 20 (INP - INN) within 10 us. The input buffers use multi-input floating-gate (FGMOS) PMOS pairs, so the input common mode reaches 0.25 V to 0.8 V at 1.08 V, and their capacitor ratios set the first-stage gain of 5 with no resistors. Each floating gate is reset to vfg, which akagate_bias takes as 0.64 REF from a divider of REF, so that the lowest gate stays near 0.15 V at every supply (rows gate_floor and gate_floor_hot_low_supply, gain_cm bench, below). A resistive difference stage adds a gain of 4. It is a three-stage op-amp with nested Miller compensation rather than a plain two-stage, because the best two-stage found misses the stage's gain budget at the fast corner (doc/notes/akagate_diffamp.md).
 
 ```
           Cs                                    R3
@@ -58,7 +58,7 @@ The input buffers A1 and A2 are simulated as extracted from their drawn layout (
 | logic_unknowns (Icarus reset test) | 0 | 0 | | ctrl_sim |
 | model_agreement (model's wake-up against the transistors') | at most 10 % | 8.8 % | | model, slow |
 
-The drawn buffer has its own configuration, signoff/akagate_fgbuf.toml, which ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, 148,351 um2, and phase_margin_buffer (the buffer in its own capacitive feedback with its drawn twin as load) of 58.7 deg at slow, 61.6 deg at fast and 65.8 deg at tt (buffer_loop bench). scripts/layout_rules.py measures 4.94 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and at least 0.36 um of margin on every wide-line spacing rule that applies (`make layout-rules`).
+The drawn buffer has its own configuration, signoff/akagate_fgbuf.toml, which ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, 148,351 um2, and phase_margin_buffer (the buffer in its own capacitive feedback with its drawn twin as load) of 58.7 deg at slow, 61.6 deg at fast and 65.8 deg at tt (buffer_loop bench, `signoff run signoff/akagate_fgbuf.toml`). scripts/layout_rules.py measures 4.94 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and at least 0.36 um of margin on every wide-line spacing rule that applies (`make layout-rules`).
 
 The project adds its own rows:
 
@@ -87,7 +87,7 @@ The project adds its own rows:
 
 The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners and mismatch samples, the wake-up sequence, power-down, the untrimmed offset, the main curves and the layout. The active current at fast, which no row holds, is 183.0 uA (supply bench). One bench at one corner runs with `signoff sim signoff/akagate.toml BENCH --corner CORNER`, or `make BENCH CORNER=CORNER` for nominal devices. The small-signal benches (gain, gain_cm, cmrr, loop, noise) first wake the amplifier for real; each floating gate is then held by a noiseless 1 Tohm bench resistor at the voltage that the wake left, and its DC level is pinned by a 1e12 H inductor, open above 1 Hz, that carries the gate current. The noise figure is an estimate from .noise with that fixture.
 
-The Verilog-A model (model/akagate.va) takes its parameters from block runs that the model bench makes at each corner, and its wake-up agrees with the transistors' within 4.4 % at tt, 8.8 % at slow and 2.5 % at fast (doc/notes/model.md). The control logic runs in ngspice around the model under Verilator, with an Icarus reset test (ctrl_sim bench, doc/notes/ctrl_sim.md), and goes through the kit's stock OpenROAD flow with its own slow and fast timing runs (ctrl_flow bench, doc/notes/ctrl_flow.md). Planted faults (tests/faults) swap Ca and Cc, stick the start-up injector, type the difference stage's Miller capacitor ten times too large, and drop bias-ready from the internal reset; each is caught by its row. Runs outside CI are recorded under doc/notes: the corner crossings (crossings.md), the wakes at the common-mode ends, with RST low and under a halved tolerance, and the attempt toward the 2 us stretch (wake_runs.md), the best two-stage difference stage (akagate_diffamp.md), and the model's linearity and duty-cycled records (model_records.md).
+The Verilog-A model (model/akagate.va) takes its parameters from block runs that the model bench makes at each corner, and its wake-up agrees with the transistors' within 4.4 % at tt, 8.8 % at slow and 2.5 % at fast (model bench in the same `signoff run`, doc/notes/model.md). The control logic runs in ngspice around the model under Verilator, with an Icarus reset test (ctrl_sim bench, doc/notes/ctrl_sim.md), and goes through the kit's stock OpenROAD flow with its own slow and fast timing runs (ctrl_flow bench, doc/notes/ctrl_flow.md). Planted faults (tests/faults) swap Ca and Cc, stick the start-up injector, type the difference stage's Miller capacitor ten times too large, and drop bias-ready from the internal reset; each is caught by its row. Runs outside CI are recorded under doc/notes: the corner crossings (crossings.md), the wakes at the common-mode ends, with RST low and under a halved tolerance, and the attempt toward the 2 us stretch (wake_runs.md), the best two-stage difference stage (akagate_diffamp.md), and the model's linearity and duty-cycled records (model_records.md).
 
 ## Use
 
