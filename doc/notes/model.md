@@ -50,3 +50,5 @@ At slow the model is slower through the main settling, and the transistors have 
 ## Planted fault
 
 tests/faults/diffamp_miller_typo.patch types the outer Miller capacitor of the difference stage ten times too large. The block runs then give the stage a tenth of its bandwidth and slew rate, and the model's output is still outside its 0.1 % band at the end of the 13 us record at every corner, so model_wake_up reads 12 us against its 10 us limit (`signoff sim signoff/akagate.toml model --corner C --samples 0` in a patched copy after `make all`).
+
+With the first version of the bench the fault stopped the run instead of failing the row. The difference stage's closed loop no longer showed a second-order term, so the two-pole fit gave no answer, and at slow its slew steps of 3 us were too short to complete. measure.closed_loop_fit now treats such a loop as first order, with its second pole a decade above the closed-loop bandwidth, and diffamp_tran.sp holds each step for 7 us. A wake still outside its band at the end of the record is given the whole record, as the wake bench gives it.
