@@ -12,13 +12,13 @@ NETLISTS := $(LEAVES:%=build/spice/%.sp) build/spice/akagate_ctrl.sp
 # small-signal benches that start their operating point from the real wake
 FIXTURE_BENCHES := gain cmrr noise loop
 BENCHFILES := $(FIXTURE_BENCHES:%=build/bench/%_nodes.inc) $(FIXTURE_BENCHES:%=build/bench/%_restart.inc) build/bench/supply_vds.inc
-BENCHES := wake gain gain_cm cmrr drift loop noise supply startup
+BENCHES := wake gain gain_cm cmrr drift loop noise supply startup powerup
 CORNER ?= tt
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists benchfiles layout layout-png layout-rules model diffamp-two-stage curves ctrl-flow test signoff $(BENCHES) clean
+.PHONY: all netlists benchfiles layout layout-png layout-rules model diffamp-two-stage curves ctrl-flow power-up-slow-ramp test signoff $(BENCHES) clean
 
 all: netlists benchfiles layout model
 
@@ -92,6 +92,10 @@ test: all ctrl-flow
 
 $(BENCHES): all
 	signoff sim signoff/akagate.toml $@ --corner $(CORNER) --samples 0
+
+# power-up with EN high and RST low on a 10 ms supply ramp at the fast corner, outside CI
+power-up-slow-ramp: all
+	signoff sim signoff/akagate.toml powerup --corner fast --at t_ramp=10m --at vcm=0.25,0.66 --samples 0
 
 signoff: all
 	signoff run signoff/akagate.toml
