@@ -100,6 +100,8 @@ power-up-slow-ramp: all
 signoff: all
 	signoff run signoff/akagate.toml
 	signoff run signoff/akagate_fgbuf.toml
+	signoff run signoff/akagate_bias.toml
+	signoff run signoff/akagate_diffamp.toml
 
 # LU.b and wide-line spacing margins of the drawn buffer; the kit's DRC stays the judge
 layout-rules: build/gds/akagate_fgbuf.gds

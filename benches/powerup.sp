@@ -21,9 +21,10 @@ vgrid grid 0 pulse(0 1 {t_end} 10n 10n 240n 500n)
 rgrid grid 0 1meg
 
 * a second grid keeps the step under 100 ns while bias-ready rises, from just before the
-* ready timer starts to charge (t_ready, found by a first pass) for 8 us
+* ready timer starts to charge (t_ready, found by a first pass) for 30 us; the timer runs
+* slowest at the slow corner with a supply near 0.9 V
 .param t_ready = 1
-vfine fine 0 pulse(0 1 {t_ready-1u} 1n 1n 99n 200n 40)
+vfine fine 0 pulse(0 1 {t_ready-1u} 1n 1n 99n 200n 150)
 rfine fine 0 1meg
 
 vdd vdd 0 pwl(0 0 1u 0 {t_end} {vsup})

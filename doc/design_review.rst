@@ -294,3 +294,9 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
        checks. A planted copy of the synthesis without keep_hierarchy makes the order
        test fail.
      - ``tests/test_ctrl_flow.py`` after ``make ctrl-flow``; bench ``ctrl_flow``.
+   * - P1
+     - EN high and RST low through a 1 ms supply ramp: bias-ready rises at 0.29 V,
+       before vfg exists; 25.557 dB at fast.
+     - high
+     - A supply detector holds the ready timer until the supply is up.
+     - Rows ``power_up_gain``, ``power_up_gain_low_supply``.

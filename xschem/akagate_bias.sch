@@ -180,6 +180,45 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 6190 100 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -400 0 0 {name=MVE l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -260 0 0 {name=MVP l=1u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.935p ad=0.935p ps=6.18u pd=6.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 0 0 0 {name=MVR l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6640 0 0 0 {name=MVN l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -420 0 0 {name=MVI1Q l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -330 0 0 {name=MVI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -40 0 0 {name=MVI1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 50 0 0 {name=MVI1M l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6960 -400 0 0 {name=MVI2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6960 100 0 0 {name=MVI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7120 -400 0 0 {name=MVI3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7120 100 0 0 {name=MVI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7280 100 0 0 {name=MCV l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {pd inverter} 330 -362 0 0 0.2 0.2 {}
 T {pd inverter} 330 138 0 0 0.2 0.2 {}
 T {boost inverter} 630 -362 0 0 0.2 0.2 {}
@@ -242,6 +281,18 @@ T {stacked for leakage} 6060 -22 0 0 0.2 0.2 {}
 T {stacked for leakage} 6060 138 0 0 0.2 0.2 {}
 T {output inverter} 6240 -362 0 0 0.2 0.2 {}
 T {output inverter} 6240 138 0 0 0.2 0.2 {}
+T {supply detector off in power-down} 6550 -470 0 0 0.2 0.2 {}
+T {diode density sets the trip:
+about 0.64 v at ff, 85 c, 0.92 v at ss, -40 c} 6550 -300 0 0 0.2 0.2 {}
+T {one mn1 unit: loads the diode
+with the reference current} 6330 40 0 0 0.2 0.2 {}
+T {weak holder without the reference} 6690 40 0 0 0.2 0.2 {}
+T {stacked: xvd sits a diode below vdd;
+wide for matching of the trip} 6860 -490 0 0 0.2 0.2 {}
+T {stacked} 6860 -10 0 0 0.2 0.2 {}
+T {squares the flag} 7000 -362 0 0 0.2 0.2 {}
+T {squares the flag} 7170 -362 0 0 0.2 0.2 {}
+T {clears timer until vdd is up} 7330 138 0 0 0.2 0.2 {}
 N 200 -500 6250 -500 {}
 C {lab_pin.sym} 200 -500 0 0 {name=l1 lab=VDD}
 N 200 200 6250 200 {}
@@ -592,3 +643,86 @@ C {lab_wire.sym} 3200 -320 0 0 {name=l53 lab=XSW}
 C {lab_wire.sym} 4520 -330 3 0 {name=l54 lab=XPS}
 C {lab_wire.sym} 4300 20 0 0 {name=l56 lab=XCM}
 C {lab_wire.sym} 6030 20 3 0 {name=l57 lab=XN4}
+N 6250 -500 7400 -500 {}
+N 6250 200 7400 200 {}
+N 6520 -430 6520 -500 {}
+N 6520 -400 6540 -400 {}
+N 6540 -400 6540 -500 {}
+N 6480 -400 6460 -400 {}
+N 6520 -370 6520 -290 {}
+N 6520 -260 6540 -260 {}
+N 6540 -260 6540 -400 {}
+N 6480 -260 6460 -260 {}
+N 6460 -260 6460 -200 {}
+N 6460 -200 6520 -200 {}
+N 6520 -230 6520 -200 {}
+N 6520 -200 6520 -100 {}
+N 6520 -100 6520 -30 {}
+N 6480 0 6460 0 {}
+N 6520 30 6520 200 {}
+N 6520 0 6540 0 {}
+N 6540 0 6540 200 {}
+N 6620 0 6600 0 {}
+N 6660 -30 6660 -100 {}
+N 6520 -100 6660 -100 {}
+N 6660 30 6660 200 {}
+N 6660 0 6680 0 {}
+N 6680 0 6680 200 {}
+N 6520 -200 6780 -200 {}
+N 6820 -450 6820 -500 {}
+N 6820 -420 6840 -420 {}
+N 6840 -420 6840 -500 {}
+N 6820 -390 6820 -360 {}
+N 6820 -330 6840 -330 {}
+N 6840 -330 6840 -420 {}
+N 6820 -10 6820 20 {}
+N 6820 80 6820 200 {}
+N 6820 -40 6840 -40 {}
+N 6840 -40 6840 50 {}
+N 6820 50 6840 50 {}
+N 6840 50 6840 200 {}
+N 6820 -300 6820 -150 {}
+N 6820 -150 6820 -70 {}
+N 6820 -150 6940 -150 {}
+N 6780 -420 6780 -330 {}
+N 6780 -330 6780 -200 {}
+N 6780 -200 6780 -40 {}
+N 6780 -40 6780 50 {}
+N 6980 -430 6980 -500 {}
+N 6980 -400 7000 -400 {}
+N 7000 -400 7000 -500 {}
+N 6980 130 6980 200 {}
+N 6980 100 7000 100 {}
+N 7000 100 7000 200 {}
+N 6940 -400 6940 -150 {}
+N 6940 -150 6940 100 {}
+N 6980 -370 6980 -150 {}
+N 6980 -150 6980 70 {}
+N 6980 -150 7100 -150 {}
+N 7140 -430 7140 -500 {}
+N 7140 -400 7160 -400 {}
+N 7160 -400 7160 -500 {}
+N 7140 130 7140 200 {}
+N 7140 100 7160 100 {}
+N 7160 100 7160 200 {}
+N 7100 -400 7100 -150 {}
+N 7100 -150 7100 100 {}
+N 7140 -370 7140 -150 {}
+N 7140 -150 7140 70 {}
+N 7140 -150 7260 -150 {}
+N 7260 -150 7260 100 {}
+N 7300 70 7300 20 {}
+N 7300 130 7300 200 {}
+N 7300 100 7320 100 {}
+N 7320 100 7320 200 {}
+C {lab_pin.sym} 6460 -400 0 0 {name=l66 lab=PD}
+C {lab_pin.sym} 6460 0 0 0 {name=l67 lab=NG}
+C {lab_pin.sym} 6600 0 0 0 {name=l68 lab=PDB}
+C {lab_pin.sym} 7300 20 0 1 {name=l69 lab=XTM}
+C {lab_wire.sym} 6520 -330 0 0 {name=l70 lab=XVS}
+C {lab_wire.sym} 6600 -200 0 0 {name=l71 lab=XVD}
+C {lab_wire.sym} 6880 -150 0 0 {name=l72 lab=XVA}
+C {lab_wire.sym} 7040 -150 0 0 {name=l73 lab=XVB}
+C {lab_wire.sym} 7200 -150 0 0 {name=l74 lab=XVL}
+C {lab_wire.sym} 6820 0 3 0 {name=l75 lab=XVE}
+C {lab_wire.sym} 6820 -375 3 0 {name=l76 lab=XVC}

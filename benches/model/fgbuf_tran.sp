@@ -36,6 +36,10 @@ cw_prb prb 0 40f
 cw_ps ps 0 40f
 cw_psb psb 0 50f
 cw_bal bal 0 20f
+cw_rdy rdy 0 10f
+cw_pd pd 0 20f
+cw_hold hold 0 10f
+cw_en en 0 40f
 xtail2 0 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 m=1 as=6p ad=6p ps=40.6u pd=40.6u
 xsrc2 0 vbp vdd vdd sg13_lv_pmos w=60u l=1u ng=30 m=1 as=18p ad=18p ps=120.6u pd=120.6u
 xtail3 0 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 m=1 as=6p ad=6p ps=40.6u pd=40.6u

@@ -28,7 +28,7 @@ Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, buil
 | REF | input | output reference, plate reset level and source of vfg, VDD/2 from a low-impedance source; about 1.5 uA at tt while active (supply bench) |
 | OUT | output | REF + 20 (INP - INN), into 2 pF and 100 kohm to REF; in power-down about 1 Mohm to REF through the resistor network (0.97 Mohm at fast, supply bench) |
 | EN | input | high: active; low: power-down |
-| RST | input | high: reset the floating gates; reset is also held while EN is low and until the bias is ready |
+| RST | input | high: reset the floating gates; reset is also held while EN is low and until the supply and the bias are up (bias-ready) |
 
 ## Results
 
@@ -40,17 +40,17 @@ The input buffers A1 and A2 are simulated as extracted from their drawn layout (
 | function_typical | 25.7 dB to 26.3 dB | 25.965 dB | 25.965 dB | wake, tt |
 | gain_1k | 25.7 dB to 26.3 dB | 25.951 dB | 25.951 dB | gain, fast |
 | gain_cm (0.25 V to 0.8 V common mode) | 25.5 dB to 26.5 dB | 25.952 dB | 25.953 dB | gain_cm, slow, 0.25 V |
-| wake_up | at most 10 us | 7.86 us | 7.81 us | wake, slow |
-| wake_up_stretch (tt) | at most 2 us | 4.87 us, missed (stretch) | 4.49 us | wake, tt |
-| cmrr_10hz (30 mismatch samples) | at least 60 dB | 65.7 dB | | cmrr, tt |
-| cmrr_10hz_stretch | at least 80 dB | 65.7 dB, missed (stretch) | | cmrr, tt |
-| drift_100us (10 mismatch samples) | at most 1 mV | 0.0057 mV | | drift, fast |
+| wake_up | at most 10 us | 7.88 us | 7.81 us | wake, slow |
+| wake_up_stretch (tt) | at most 2 us | 4.87 us, missed (stretch) | 4.51 us | wake, tt |
+| cmrr_10hz (30 mismatch samples) | at least 60 dB | 65.9 dB | | cmrr, tt |
+| cmrr_10hz_stretch | at least 80 dB | 65.9 dB, missed (stretch) | | cmrr, tt |
+| drift_100us (10 mismatch samples) | at most 1 mV | 0.0048 mV | | drift, fast |
 | phase_margin_a1, a2 (worst of alone, in phase, antiphase) | at least 55 deg | 58.9 deg | 63.1 deg | loop, slow |
 | phase_margin_a3 | at least 55 deg | 65.3 deg | 65.3 deg | loop, fast |
 | phase_margin_vfg (reset held and released) | at least 55 deg | 62.8 deg | 63.1 deg | loop, slow |
 | noise (10 Hz to 1 kHz, input-referred, .noise estimate) | at most 20 uV rms | 15.1 uV | 15.5 uV | noise, tt |
-| supply_active | at most 180 uA | 116.3 uA | 116.3 uA | supply, tt |
-| supply_power_down (VDD pin) | at most 200 nA | 142.4 nA | 143.0 nA | supply, fast |
+| supply_active | at most 180 uA | 119.7 uA | 119.7 uA | supply, tt |
+| supply_power_down (VDD pin) | at most 200 nA | 147.9 nA | 148.5 nA | supply, fast |
 | bias_start_up (EN step, EN toggle, 100 us VDD ramp) | at most 5 us | 0.53 us | | startup, tt |
 | logic_route (routing violations of the control logic) | 0 | 0 | | ctrl_flow |
 | logic_slack_slow, logic_slack_fast (worst setup or hold slack, 5 % derate) | at least 0 ns | 0.493 ns slow, 0.223 ns fast | | ctrl_flow |
@@ -58,18 +58,18 @@ The input buffers A1 and A2 are simulated as extracted from their drawn layout (
 | logic_unknowns (Icarus reset test) | 0 | 0 | | ctrl_sim |
 | model_agreement (model's wake-up against the transistors') | at most 10 % | 8.8 % | | model, slow |
 
-The drawn buffer has its own configuration, signoff/akagate_fgbuf.toml, which ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, 148,351 um2, and phase_margin_buffer (the buffer in its own capacitive feedback with its drawn twin as load) of 58.7 deg at slow, 61.6 deg at fast and 65.8 deg at tt (buffer_loop bench, `signoff run signoff/akagate_fgbuf.toml`). scripts/layout_rules.py measures 4.94 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and at least 0.36 um of margin on every wide-line spacing rule that applies (`make layout-rules`).
+The drawn buffer has its own configuration, signoff/akagate_fgbuf.toml, which ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, 148,351 um2, and phase_margin_buffer (the buffer in its own capacitive feedback with its drawn twin as load) of 58.7 deg at slow, 61.6 deg at fast and 65.8 deg at tt (buffer_loop bench, `signoff run signoff/akagate_fgbuf.toml`). signoff/akagate_bias.toml and signoff/akagate_diffamp.toml include the locked limits of the drawn bias and difference stage; neither block is drawn yet, so each ends SIGNOFF OPEN with its row in signoff/pending. scripts/layout_rules.py measures 4.94 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and at least 0.36 um of margin on every wide-line spacing rule that applies (`make layout-rules`).
 
 The project adds its own rows:
 
 | Row | Limit | Worst, extracted buffers | Bench, corner |
 |---|---|---|---|
-| vfg_settled (vfg movement in the last 0.5 us before release) | at most 2 mV | 0.15 mV | wake, fast |
-| vfg_settled_low_supply (fast process, 1.08 V) | at most 2 mV | 1.39 mV | wake, fast, 1.08 V |
+| vfg_settled (vfg movement in the last 0.5 us before release) | at most 2 mV | 0.16 mV | wake, fast |
+| vfg_settled_low_supply (fast process, 1.08 V) | at most 2 mV | 1.34 mV | wake, fast, 1.08 V |
 | fixture_transfer (gate transfer under the fixture against the real release) | at most 2 % | 0.33 % | gain_cm, fast, 0.8 V |
-| supply_power_down_total (VDD and REF source, load included) | at most 200 nA | 164.9 nA | supply, fast |
+| supply_power_down_total (VDD and REF source, load included) | at most 200 nA | 170.4 nA | supply, fast |
 | output_impedance_power_down | at least 0.5 Mohm | 0.97 Mohm | supply, fast |
-| drift_common_mode (0.25 V and 0.8 V common mode) | at most 1 mV | 0.0030 mV | drift, fast |
+| drift_common_mode (0.25 V and 0.8 V common mode) | at most 1 mV | 0.0031 mV | drift, fast |
 | drift_hot_low_supply (1.08 V, 85 C, 0.25 V) | at most 1 mV | 0.0032 mV | drift, fast |
 | gain_hot_low_supply (1.08 V, 85 C) | 25.7 dB to 26.3 dB | 25.938 dB | gain, fast |
 | gain_cm_hot_low_supply (1.08 V, 85 C, 0.25 V and 0.8 V) | 25.5 dB to 26.5 dB | 25.913 dB | gain_cm, fast, 0.25 V |
@@ -77,17 +77,19 @@ The project adds its own rows:
 | gate_floor (lowest gate at 0.25 V common mode) | at least 100 mV | 154.5 mV | gain_cm, slow |
 | gate_floor_hot_low_supply | at least 100 mV | 157.4 mV | gain_cm, slow, 1.08 V, 85 C |
 | short_rst_pulse, short_en_pulse (output after a 100 ns pulse) | at most 0.1 % | 0.0008 % | wake, slow |
-| short_rst_pulse_mismatch, short_en_pulse_mismatch (10 samples) | at most 0.1 % | 0.019 % | wake, slow |
-| wake_up_mismatch (10 samples) | at most 10 us | 8.56 us | wake, slow |
-| bias_release_kick (bias current after the release) | at most 5 % | 2.25 % | wake, fast |
+| short_rst_pulse_mismatch, short_en_pulse_mismatch (10 samples) | at most 0.1 % | 0.0055 % | wake, slow |
+| wake_up_mismatch (10 samples) | at most 10 us | 8.24 us | wake, slow |
+| bias_release_kick (bias current after the release) | at most 5 % | 2.27 % | wake, fast |
 | bias_current (against a bench copy of the reference core) | at most 10 % | 0.86 % | startup, fast |
 | injector_off (start-up injector once started) | at most 100 mV | 7.3 mV | startup, slow |
 | bias_start_up_slow_ramp (akagate_bias alone, 1 ms ramp) | at most 5 us | 0 us | startup_bias |
 | model_wake_up (wake-up of the Verilog-A model) | at most 10 us | 8.57 us | model, slow |
+| power_up_gain (1 ms VDD ramp, EN tied high, RST tied low; 0.25 V and VDD/2) | 25.7 dB to 26.3 dB | 25.921 dB | powerup, fast, 0.25 V |
+| power_up_gain_low_supply (the same ramp to 1.08 V at 85 C) | 25.7 dB to 26.3 dB | 25.914 dB | powerup, fast, 1.08 V, 85 C, 0.25 V |
 
-The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners and mismatch samples, the wake-up sequence, power-down, the untrimmed offset, the main curves and the layout. The active current at fast, which no row holds, is 183.0 uA (supply bench). One bench at one corner runs with `signoff sim signoff/akagate.toml BENCH --corner CORNER`, or `make BENCH CORNER=CORNER` for nominal devices. The small-signal benches (gain, gain_cm, cmrr, loop, noise) first wake the amplifier for real; each floating gate is then held by a noiseless 1 Tohm bench resistor at the voltage that the wake left, and its DC level is pinned by a 1e12 H inductor, open above 1 Hz, that carries the gate current. The noise figure is an estimate from .noise with that fixture.
+The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners and mismatch samples, the wake-up sequence, power-down, the untrimmed offset, the main curves and the layout. The active current at fast, which no row holds, is 190.0 uA (supply bench). One bench at one corner runs with `signoff sim signoff/akagate.toml BENCH --corner CORNER`, or `make BENCH CORNER=CORNER` for nominal devices. The small-signal benches (gain, gain_cm, cmrr, loop, noise) first wake the amplifier for real; each floating gate is then held by a noiseless 1 Tohm bench resistor at the voltage that the wake left, and its DC level is pinned by a 1e12 H inductor, open above 1 Hz, that carries the gate current. The noise figure is an estimate from .noise with that fixture.
 
-The Verilog-A model (model/akagate.va) takes its parameters from block runs that the model bench makes at each corner, and its wake-up agrees with the transistors' within 4.4 % at tt, 8.8 % at slow and 2.5 % at fast (model bench in the same `signoff run`, doc/notes/model.md). The control logic runs in ngspice around the model under Verilator, with an Icarus reset test (ctrl_sim bench, doc/notes/ctrl_sim.md), and goes through the kit's stock OpenROAD flow with its own slow and fast timing runs (ctrl_flow bench, doc/notes/ctrl_flow.md). Planted faults (tests/faults) swap Ca and Cc, stick the start-up injector, type the difference stage's Miller capacitor ten times too large, and drop bias-ready from the internal reset; each is caught by its row. Runs outside CI are recorded under doc/notes: the corner crossings (crossings.md), the wakes at the common-mode ends, with RST low and under a halved tolerance, and the attempt toward the 2 us stretch (wake_runs.md), the best two-stage difference stage (akagate_diffamp.md), and the model's linearity and duty-cycled records (model_records.md).
+The Verilog-A model (model/akagate.va) takes its parameters from block runs that the model bench makes at each corner, and its wake-up agrees with the transistors' within 4.4 % at tt, 8.8 % at slow and 2.6 % at fast (model bench in the same `signoff run`, doc/notes/model.md). The control logic runs in ngspice around the model under Verilator, with an Icarus reset test (ctrl_sim bench, doc/notes/ctrl_sim.md), and goes through the kit's stock OpenROAD flow with its own slow and fast timing runs (ctrl_flow bench, doc/notes/ctrl_flow.md). Planted faults (tests/faults) swap Ca and Cc, stick the start-up injector, type the difference stage's Miller capacitor ten times too large, and drop bias-ready from the internal reset; each is caught by its row. Runs outside CI are recorded under doc/notes: the corner crossings (crossings.md), the wakes at the common-mode ends, with RST low and under a halved tolerance, and the attempt toward the 2 us stretch (wake_runs.md), the best two-stage difference stage (akagate_diffamp.md), power-ups on 10 ms and 100 us ramps and at the other corners (power_up_release.md), and the model's linearity and duty-cycled records (model_records.md).
 
 ## Use
 
@@ -96,12 +98,13 @@ The tools are those of the machine: xschem, Yosys (with read_slang), ngspice 45,
 ```
 make wake     # a wake at typical: prints gain_db, t_wake_us and the other wake figures
 make test     # the tests of the project's scripts
-make signoff  # every row, corner and planted fault, of the amplifier and of the drawn buffer
+make signoff  # every configuration in signoff/: every row, corner and planted fault
 make layout   # the drawn buffer's GDS; make layout-png renders doc/akagate_fgbuf_layout.png
 make model    # the Verilog-A model, compiled by OpenVAF into build/model/akagate.osdi
 make layout-rules       # LU.b and wide-line spacing margins of the drawn buffer
 make ctrl-flow          # the control logic through ORFS and its timing runs (part of make test)
 make diffamp-two-stage  # the difference stage alone against the best two-stage, outside CI
+make power-up-slow-ramp  # the powerup bench on a 10 ms VDD ramp at the fast corner, outside CI
 make curves   # the datasheet curves in doc/ and their figures in build/curves/summary.md, outside CI
 make linearity   # the Verilog-A model's linearity at tt, slow and fast, in build/records/linearity.md, outside CI
 make duty-cycle  # 100 duty-cycled wakes of the Verilog-A model at tt, in build/records/duty-cycle.md, outside CI

@@ -28,7 +28,7 @@ The input buffers use multi-input floating-gate (FGMOS) PMOS pairs. Their cap_cm
 | akagate_fgbuf (A1, A2) | FGMOS PMOS-input Miller two-stage op-amp with Cs 40 pF, Ca 24 pF, Cc 16 pF and two Cb of 20 pF of 2 pF cap_cmim units, gate, plate and balance switches; drawn in layout |
 | akagate_diffamp (A3) | PMOS-input three-stage op-amp with nested Miller compensation |
 | akagate_rnet | R3 120 kohm, R4 480 kohm, R5 80 kohm of rppd, with a return switch that opens in power-down |
-| akagate_bias | beta-multiplier reference with start-up, bias currents, the boosted vfg driver and the ready timer |
+| akagate_bias | beta-multiplier reference with start-up, bias currents, the boosted vfg driver, the ready timer and a supply detector that holds the timer until VDD is up |
 | akagate_ctrl | ten standard cells that sequence the reset and release phases by interlock |
 
 ## Pin description
@@ -40,7 +40,7 @@ The input buffers use multi-input floating-gate (FGMOS) PMOS pairs. Their cap_cm
 | REF | input | output reference, plate reset level and source of vfg; VDD/2 from a low-impedance source |
 | OUT | output | REF + 20 (INP - INN) |
 | EN | input | high: active; low: power-down |
-| RST | input | high: reset the floating gates; the reset is also held while EN is low and until the bias is ready |
+| RST | input | high: reset the floating gates; the reset is also held while EN is low and until the supply and the bias are up |
 
 ## Operating conditions
 
@@ -68,28 +68,30 @@ The figures are from `signoff run signoff/akagate.toml` on this revision, unless
 | Differential gain | 1 kHz, 1.08 V, 85 C, slow and fast, 0.25 V to 0.8 V | 25.913 | | 25.944 | dB | extracted buffers | gain_cm |
 | Settled gain after a wake | +15 mV and -15 mV, tt, slow, fast | 25.951 | 25.965 | 25.965 | dB | extracted buffers | wake |
 | -3 dB bandwidth | tt | | 479 | | kHz | extracted buffers | gain_curve |
-| Wake-up time | EN rising to within 0.1 % of the final output, worst of +15 mV and -15 mV, tt, slow, fast | 3.98 | 4.87 | 7.86 | us | extracted buffers | wake |
-| Wake-up time | slow, 10 mismatch samples | 7.68 | | 8.56 | us | extracted buffers | wake |
-| CMRR | 10 Hz, tt, 30 mismatch samples | 65.7 | | 88.0 | dB | extracted buffers | cmrr |
+| Wake-up time | EN rising to within 0.1 % of the final output, worst of +15 mV and -15 mV, tt, slow, fast | 3.99 | 4.87 | 7.88 | us | extracted buffers | wake |
+| Wake-up time | slow, 10 mismatch samples | 7.67 | | 8.24 | us | extracted buffers | wake |
+| CMRR | 10 Hz, tt, 30 mismatch samples | 65.9 | | 94.1 | dB | extracted buffers | cmrr |
 | CMRR | 10 Hz to 1 kHz, tt, nominal devices | | 98.4 | | dB | extracted buffers | cmrr_curve |
 | Input-referred noise | 10 Hz to 1 kHz, tt, estimate from .noise | | 15.1 | | uV rms | extracted buffers | noise |
 | Input-referred noise density | 1 kHz, tt | | 168 | | nV/rtHz | extracted buffers | noise_curve |
-| Input-referred drift | 100 us after the wake-up time, fast, 10 mismatch samples | | | 0.0057 | mV | extracted buffers | drift |
+| Input-referred drift | 100 us after the wake-up time, fast, 10 mismatch samples | | | 0.0048 | mV | extracted buffers | drift |
 | Untrimmed offset, input-referred | nominal devices, tt, slow, fast | -180 | -106 | -52 | uV | extracted buffers | wake |
-| Untrimmed offset, input-referred | slow, 10 mismatch samples | -924 | 110 (mean) | 1096 | uV | extracted buffers | wake |
+| Untrimmed offset, input-referred | slow, 10 mismatch samples | -1866 | -661 (mean) | 573 | uV | extracted buffers | wake |
 | Phase margin, A1 and A2 | in place, alone, in phase and in antiphase, tt, slow, fast | 58.9 | 65.9 | | deg | extracted buffers | loop |
 | Phase margin, A3 | in place, tt, slow, fast | 65.3 | 70.5 | | deg | extracted buffers | loop |
 | Phase margin, vfg driver | reset held and released, tt, slow, fast | 62.8 | 64.7 | | deg | extracted buffers | loop |
-| Active supply current | VDD pin, tt and fast | | 116.3 | 183.0 | uA | extracted buffers | supply |
+| Active supply current | VDD pin, tt and fast | | 119.7 | 190.0 | uA | extracted buffers | supply |
 | REF current, active | tt and fast | | 1.46 | 1.77 | uA | extracted buffers | supply |
-| Power-down supply current | VDD pin, tt and fast | | 3.7 | 142.4 | nA | extracted buffers | supply |
-| Power-down current with REF | VDD and the REF source, load included, tt and fast | | 11.4 | 164.9 | nA | extracted buffers | supply |
+| Power-down supply current | VDD pin, tt and fast | | 3.8 | 147.9 | nA | extracted buffers | supply |
+| Power-down current with REF | VDD and the REF source, load included, tt and fast | | 11.5 | 170.4 | nA | extracted buffers | supply |
 | Output impedance in power-down | into OUT, 50 mV step on the load, tt and fast | 0.97 | 1.04 | | Mohm | extracted buffers | supply |
 | Input current | active, tt and fast | | 4.6 | 389 | pA | extracted buffers | supply |
 | Input current | power-down, tt and fast | | 5.3 | 185 | pA | extracted buffers | supply |
-| Bias start-up | reference within 10 % of its design value after EN rising or a 100 us VDD ramp, tt, slow, fast | 0.34 | 0.53 | 0.53 | us | extracted buffers | startup |
+| Bias start-up | reference within 10 % of its design value after EN rising or a 100 us VDD ramp, tt, slow, fast | 0.35 | 0.53 | 0.53 | us | extracted buffers | startup |
 | Model wake-up | Verilog-A model, tt, slow, fast | 4.10 | 4.67 | 8.57 | us | model | model |
-| Model against transistors | wake-up time, tt, slow, fast | 2.5 | 4.4 | 8.8 | % | model | model |
+| Model against transistors | wake-up time, tt, slow, fast | 2.6 | 4.4 | 8.8 | % | model | model |
+| Settled gain after a power-up | 1 ms VDD ramp from 0 V, EN tied high, RST tied low, +15 mV and -15 mV, fast and ff at 1.08 V and 85 C, 0.25 V and VDD/2 | 25.914 | | 25.948 | dB | extracted buffers | powerup |
+| Supply at the gate release in a power-up | 1 ms ramp, EN tied high, RST tied low, fast and ff at 1.08 V and 85 C | 0.641 | | 0.642 | V | extracted buffers | powerup |
 
 The noise figure is an estimate from .noise with each floating gate held by a noiseless 1 Tohm bench resistor at its post-reset voltage, because ngspice has no periodic noise analysis and its devices are silent in transient. Each floating gate also samples kT/C when it is released. On about 65 pF that is a random offset of about 26 uV rms input-referred over the four gates, different at each wake; this figure is an estimate from the gate capacitance and was not simulated. The CMRR under mismatch is set by the matching of the coupling capacitors, and the nominal figure of 98.4 dB is the circuit's own, without mismatch. The supply, input-current and output-impedance figures at tt and fast come from the supply bench, which runs where the rows hold (tt for the active current, fast for power-down).
 
@@ -98,12 +100,14 @@ The noise figure is an estimate from .noise with each floating gate held by a no
 | Phase | EN | RST | State | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | power-down | 0 | x | bias off, gates on vfg held at VSS, plates on REF, OUT high impedance | | | |
-| start | 1 | 1 | the bias starts and vfg settles with its boost; gates and plates charge; buffers balanced | 0.53 us to bias | 0.48 us | 0.34 us |
-| ready delay | 1 | 0 | the ready timer runs from RST falling, the boost ends inside the bias cell, the bias and vfg settle again | 2.29 us | 3.23 us | 1.77 us |
-| release | 1 | 0 | gates released, plates off REF, plates onto the inputs and outputs, balance released | 2.80 us after EN | 3.74 us | 2.27 us |
-| settle | 1 | 0 | the loops settle to 0.1 % of V(OUT) - V(REF) | 4.87 us after EN | 7.86 us | 3.98 us |
+| start | 1 | 1 | the bias starts and vfg settles with its boost; gates and plates charge; buffers balanced | 0.53 us to bias | 0.48 us | 0.35 us |
+| ready delay | 1 | 0 | the ready timer runs from RST falling, the boost ends inside the bias cell, the bias and vfg settle again | 2.30 us | 3.24 us | 1.78 us |
+| release | 1 | 0 | gates released, plates off REF, plates onto the inputs and outputs, balance released | 2.80 us after EN | 3.74 us | 2.28 us |
+| settle | 1 | 0 | the loops settle to 0.1 % of V(OUT) - V(REF) | 4.87 us after EN | 7.88 us | 3.99 us |
 
-The timings are from the wake bench at each corner, with RST raised before EN and dropped 0.5 us after it; the ready delay is the model bench's block run of akagate_bias (HOLD falling to bias-ready). The internal reset is RST or not EN or not bias-ready, so a host that drops RST early, or never raises it, still gets a full reset, and a RST pulse or EN-low pulse of 100 ns restarts the whole sequence. After such a pulse the output returns within 0.019 % of its previous final value (wake bench, slow, 10 mismatch samples).
+The timings are from the wake bench at each corner, with RST raised before EN and dropped 0.5 us after it; the ready delay is the model bench's block run of akagate_bias (HOLD falling to bias-ready). The internal reset is RST or not EN or not bias-ready, so a host that drops RST early, or never raises it, still gets a full reset, and a RST pulse or EN-low pulse of 100 ns restarts the whole sequence. After such a pulse the output returns within 0.0055 % of its previous final value (wake bench, slow, 10 mismatch samples).
+
+Bias-ready also waits for the supply. A supply detector in akagate_bias holds the ready timer until VDD clears about two PMOS diode drops, so a power-up with EN already high gets a full reset once the supply, the reference and vfg are up, and the timer then runs its whole delay. The powerup bench ramps VDD, REF and the bridge from 0 V over 1 ms with EN tied to VDD and RST tied to VSS, each through 500 ohm. The gates are released at 0.641 V to 0.642 V at fast and at ff with a ramp to 1.08 V at 85 C, and the settled gain is 25.914 dB to 25.948 dB at 0.25 V common mode and VDD/2 (rows power_up_gain and power_up_gain_low_supply). Outside CI the same bench released the gates at 0.763 V at tt and 0.921 V at slow, with 25.950 dB to 25.967 dB over the common-mode range, and a 10 ms ramp at fast gave 25.794 dB at 0.25 V and 25.905 dB at VDD/2 (`make power-up-slow-ramp`, doc/notes/power_up_release.md). The release comes below the lowest supply, so the gates then hold their charge while VDD finishes its ramp; after a slow ramp and a long hold, a RST pulse before the reading resets them at the full supply.
 
 The release is ordered by interlock in akagate_ctrl: each phase starts from the previous phase's decoded output, so the gate, plate and balance switches never overlap. Reset rising reverses the order, and the plates leave the inputs before they join REF. The release chain from bias-ready to the last plate switch takes 7.5 ns in the transistors at slow, and at most 10 ns in static timing at the slow and fast libraries with a 5 % derate (`doc/notes/ctrl_flow.md`).
 
@@ -111,11 +115,11 @@ doc/curve_wake.png shows the wake at the three corners.
 
 ## Power-down
 
-With EN low the bias is off, every bias branch is blocked by an off device, the output stages and the network's return switch open, and the gates sit on vfg, which is held at VSS. The supply current is 3.7 nA at tt and 142.4 nA at fast from VDD, and 164.9 nA at fast with the REF source and the output load. OUT then sees the resistor network to REF, 1.04 Mohm at tt and 0.97 Mohm at fast, not a high impedance. The inputs draw at most 185 pA at fast, the leakage of the open plate switches.
+With EN low the bias is off, every bias branch is blocked by an off device, the output stages and the network's return switch open, and the gates sit on vfg, which is held at VSS. The supply current is 3.8 nA at tt and 147.9 nA at fast from VDD, and 170.4 nA at fast with the REF source and the output load. OUT then sees the resistor network to REF, 1.04 Mohm at tt and 0.97 Mohm at fast, not a high impedance. The inputs draw at most 185 pA at fast, the leakage of the open plate switches.
 
 ## Offset
 
-Offset is not trimmed. With nominal devices the input-referred offset is -106 uV at tt, -52 uV at slow and -180 uV at fast. Under mismatch at slow, the 10 samples of the wake bench give a mean of 110 uV, a standard deviation of 567 uV and extremes of -924 uV and 1096 uV. The figure is taken from the two settled outputs of each wake, at +15 mV and -15 mV, as the output at +15 mV over the gain, less the input (`offset_uv` of the wake bench).
+Offset is not trimmed. With nominal devices the input-referred offset is -106 uV at tt, -52 uV at slow and -180 uV at fast. Under mismatch at slow, the 10 samples of the wake bench give a mean of -661 uV, a standard deviation of 865 uV and extremes of -1866 uV and 573 uV. The figure is taken from the two settled outputs of each wake, at +15 mV and -15 mV, as the output at +15 mV over the gain, less the input (`offset_uv` of the wake bench).
 
 ## Typical curves
 
@@ -144,7 +148,7 @@ Offset is not trimmed. With nominal devices the input-referred offset is -106 uV
 
 ## Model
 
-model/akagate.va is a Verilog-A model of the amplifier for system simulation and for records too long for the transistors. It takes its parameters from block runs at each corner (scripts/model_params.py) and agrees with the transistors' wake-up time within 4.4 % at tt, 8.8 % at slow and 2.5 % at fast (model bench). Over -15 mV to +15 mV the model's output lies on a straight line of gain 19.88 within 0.04 uV input-referred at every corner, which is the model's own linearity and not a measurement of the transistors. In 100 duty-cycled wakes with the input changing between them, the model's wake-up stays between 4.665 us and 4.668 us and its gain within 1.4e-5 uV of one line (`doc/notes/model_records.md`). The equations and their block runs are in `doc/notes/model.md`.
+model/akagate.va is a Verilog-A model of the amplifier for system simulation and for records too long for the transistors. It takes its parameters from block runs at each corner (scripts/model_params.py) and agrees with the transistors' wake-up time within 4.4 % at tt, 8.8 % at slow and 2.6 % at fast (model bench). Over -15 mV to +15 mV the model's output lies on a straight line of gain 19.88 within 0.04 uV input-referred at every corner, which is the model's own linearity and not a measurement of the transistors. In 100 duty-cycled wakes with the input changing between them, the model's wake-up stays between 4.665 us and 4.668 us and its gain within 1.4e-5 uV of one line (`doc/notes/model_records.md`). The equations and their block runs are in `doc/notes/model.md`.
 
 ## Layout
 
@@ -154,9 +158,9 @@ The input buffer akagate_fgbuf is drawn by layout/akagate_fgbuf.tcl (Magic) and 
 
 ## Limitations
 
-- The stretch goals are not met: the wake-up at tt is 4.87 us against 2 us, and the CMRR at 10 Hz is 65.7 dB against 80 dB, worst of 30 mismatch samples. The reset runs from RST falling, so no reset shorter than about 0.1 us after EN meets the 2 us stretch (`doc/notes/wake_runs.md`), and the CMRR stretch needs better capacitor matching than 40 pF gives, or chopping.
+- The stretch goals are not met: the wake-up at tt is 4.87 us against 2 us, and the CMRR at 10 Hz is 65.9 dB against 80 dB, worst of 30 mismatch samples. The reset runs from RST falling, so no reset shorter than about 0.1 us after EN meets the 2 us stretch (`doc/notes/wake_runs.md`), and the CMRR stretch needs better capacitor matching than 40 pF gives, or chopping.
 - Halving the simulator's reltol moves the wake-up time at tt by 5 %, because the -15 mV wake undershoots to the edge of its 0.1 % band (`doc/notes/wake_runs.md`).
-- The active current at fast is 183.0 uA; the 180 uA limit of the specification holds at tt.
+- The active current at fast is 190.0 uA; the 180 uA limit of the specification holds at tt.
 - The offset is untrimmed, and the kT/C offset of each wake is an estimate, not a simulation.
 - The control logic's bench runs the RTL in ngspice under Verilator, because the Icarus co-simulation lost an output in some runs; it stands in signoff/pending as a tool finding (`doc/notes/ctrl_sim.md`).
 - Only the input buffer is drawn; the other blocks are schematics with wire-load estimates.

@@ -1,6 +1,6 @@
 # akagate_bias design notes
 
-akagate_bias holds a beta-multiplier reference (rppd R1), its start-up injector, the VBP line for the amplifiers' tails and sources, the vfg driver with its boost, and the ready timer. Power-down blocks every branch at the top and clamps every gate line.
+akagate_bias holds a beta-multiplier reference (rppd R1), its start-up injector, the VBP line for the amplifiers' tails and sources, the vfg driver with its boost, the ready timer and a supply detector that holds the timer until VDD is up. Power-down blocks every branch at the top and clamps every gate line.
 
 ## Start-up
 
@@ -26,6 +26,28 @@ Ending the boost earlier, at a lower threshold of the ready ramp, was tried and 
 
 ## Ready timer
 
-MTC charges CT (21 x 21 um) from PG, and two plain inverters square the ramp into RDY. HOLD (RST or not EN) discharges CT, so every reset lasts the full timer. The timer ends with no latch, because a weak PMOS latch on the inverter node was where several runs stopped with a time step too small (timestep_failures.md).
+MTC charges CT (21 x 21 um) from PG, and two plain inverters square the ramp into RDY. HOLD (RST or not EN) discharges CT, so every reset lasts the full timer. The supply detector (below) also discharges CT through MCV, so bias-ready rises a full timer after the supply is up. The timer ends with no latch, because a weak PMOS latch on the inverter node was where several runs stopped with a time step too small (timestep_failures.md).
 
 The timer is sized for the ff crossing at 1.08 V and 85 C, where the reference current is high and the inverter threshold low, so the timer is shortest while vfg still carries the tail of its start-up overshoot. With a 19 x 19 um capacitor the gates were released 1.72 us after EN there, with vfg still falling 3.59 mV in the last 0.5 us (row limit 2 mV). With 21 x 21 um it moves 1.36 mV, and the slow wake takes 7.81 us, 8.66 us at worst over 10 mismatch samples (`signoff sim signoff/akagate.toml wake --corner fast --at vdd=1.08` and `--corner slow --samples 10`). A smaller RISO (500 ohm) shortened the tail of the port but let the driver ring, and vfg moved 4.8 mV there.
+
+## Supply detector
+
+The timer's current and its inverters scale with the supply, so on their own they run to the end in subthreshold while VDD is still ramping. The supply detector keeps CT discharged until VDD is high enough for the reference to run and for vfg to follow REF.
+
+MVP, a 2.75/1 PMOS diode fed from VDD through MVE (off in power-down), pulls XVD up. MVR, one unit of MN1 on NG, pulls it down with the reference current, and MVN (0.15/40 on PDB) holds it down while the reference does not run. XVD therefore sits one diode drop at the reference current below VDD, and it passes the threshold of the stacked first inverter only once VDD exceeds about two such drops. Three inverters square it into XVL, which drives MCV on CT. The threshold follows |Vgs| of the PMOS, lowest hot and at the fast process. The reference-current holder raises it where that current is largest, so that the spread over process and temperature is smaller than a bare diode stack gives. The first inverter's devices set most of the mismatch of the threshold, so they are 2 um wide.
+
+A power-up with EN tied high and RST tied low (powerup bench, 1 ms ramp) releases the gates at these supplies:
+
+| Corner | Release |
+|---|---|
+| fast (ff, 85 C) | 0.642 V |
+| ff, 85 C, ramp to 1.08 V | 0.641 V |
+| ff, -40 C | 0.786 V |
+| tt (27 C) | 0.763 V |
+| tt, 85 C, ramp to 1.08 V | 0.667 V |
+| ss, 85 C, ramp to 1.08 V | 0.723 V |
+| slow (ss, -40 C) | 0.921 V |
+| slow, 10 mismatch samples (VDD/2) | 0.903 V to 0.966 V |
+| fast, 10 mismatch samples (0.25 V) | 0.614 V to 0.741 V |
+
+These are release_vdd_v of `signoff sim signoff/akagate.toml powerup --corner CORNER --at vcm=0.25`, with `--at temp=85 --at vdd=1.08` or `--at temp=-40` added for the other lines and `--samples 10` for the mismatch lines. The slow corner leaves at least 114 mV to the lowest supply. At the fast process and 85 C the reference is still short of its final current when the gates are released, but vfg already follows REF there, and the settled gain after the power-up lies within 0.01 dB of the gain bench's figure at the same corner and common mode (power_up_release.md). The detector draws about 3.4 uA at tt while active, most of it in the first inverter, whose input sits a diode drop below VDD, and leaks about 5.5 nA at fast in power-down (supply bench, with and without it). It costs the slow EN wake about 20 ns (wake bench, slow).

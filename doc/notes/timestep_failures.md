@@ -12,3 +12,7 @@ Single runs stopped with "Timestep too small" (time step 2.5e-20 s) at three kin
 Every failure in attempts 2 to 4 fell at the start of the bias-ready edge, where the timer's weak PMOS latch (0.22/1) snapped the inverter node. With that latch removed, or with 20 fF added on the inverter node or on RDY, the slow gain run passed. The latch was removed (see akagate_bias.md), and the options of attempt 4 were kept: trtol=1 limits the step at the fast edges of the logic, and a shunt from every node to ground gives the capacitor-only clusters of a released gate and its plates a DC path without loading them (0.3 fA at 0.3 V with 1e15 ohm). The shunt is now 1e14 ohm, with a supply-ramped transient operating point, since the control logic's switch drivers were sized (doc/notes/ctrl_flow.md).
 
 After that change, 30 wake runs (tt, slow and fast, 10 mismatch samples each, `signoff sim signoff/akagate.toml wake --corner CORNER --samples 10`) and a whole `signoff run` finished with no time-step failure.
+
+The powerup bench steps up to 2 us through its 1 ms supply ramp, and at that step runs at tt and slow stopped as bias-ready began to rise, with ngspice naming REF. It makes a first pass to the start of the ready delay and then holds the step under 100 ns for 30 us from there with a grid of breakpoints (power_up_release.md).
+
+The model bench's block run of one buffer with the control and bias cells (benches/model/fgbuf_tran.sp) stopped the same way at the bias-ready edge, at tt with one sizing of the supply detector and at slow with another. Its deck had the top level's wire loads on the phase lines but not on rdy, pd, hold and en. With those four (10 fF, 20 fF, 10 fF and 40 fF, as in spice/akagate.sp) it runs through at both.
