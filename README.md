@@ -44,7 +44,7 @@ The input buffers A1 and A2 are simulated as extracted from their drawn layout (
 | wake_up_stretch (tt) | at most 2 us | 4.87 us, missed (stretch) | 4.51 us | wake, tt |
 | cmrr_10hz (30 mismatch samples) | at least 60 dB | 65.9 dB | | cmrr, tt |
 | cmrr_10hz_stretch | at least 80 dB | 65.9 dB, missed (stretch) | | cmrr, tt |
-| drift_100us (10 mismatch samples) | at most 1 mV | 0.0048 mV | | drift, fast |
+| drift_100us (from 10 us after EN, 10 mismatch samples) | at most 1 mV | 0.0048 mV | | drift, fast |
 | phase_margin_a1, a2 (worst of alone, in phase, antiphase) | at least 55 deg | 58.9 deg | 63.1 deg | loop, slow |
 | phase_margin_a3 | at least 55 deg | 65.3 deg | 65.3 deg | loop, fast |
 | phase_margin_vfg (reset held and released) | at least 55 deg | 62.8 deg | 63.1 deg | loop, slow |
@@ -69,8 +69,8 @@ The project adds its own rows:
 | fixture_transfer (gate transfer under the fixture against the real release) | at most 2 % | 0.33 % | gain_cm, fast, 0.8 V |
 | supply_power_down_total (VDD and REF source, load included) | at most 200 nA | 170.4 nA | supply, fast |
 | output_impedance_power_down | at least 0.5 Mohm | 0.97 Mohm | supply, fast |
-| drift_common_mode (0.25 V and 0.8 V common mode) | at most 1 mV | 0.0031 mV | drift, fast |
-| drift_hot_low_supply (1.08 V, 85 C, 0.25 V) | at most 1 mV | 0.0032 mV | drift, fast |
+| drift_common_mode (from 10 us after EN, 0.25 V and 0.8 V common mode) | at most 1 mV | 0.0031 mV | drift, fast |
+| drift_hot_low_supply (from 10 us after EN, 1.08 V, 85 C, 0.25 V) | at most 1 mV | 0.0032 mV | drift, fast |
 | gain_hot_low_supply (1.08 V, 85 C) | 25.7 dB to 26.3 dB | 25.938 dB | gain, fast |
 | gain_cm_hot_low_supply (1.08 V, 85 C, 0.25 V and 0.8 V) | 25.5 dB to 26.5 dB | 25.913 dB | gain_cm, fast, 0.25 V |
 | gain_fast_common_mode (0.25 V and 0.8 V) | 25.7 dB to 26.3 dB | 25.918 dB | gain, fast, 0.25 V |

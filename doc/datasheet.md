@@ -74,7 +74,7 @@ The figures are from `signoff run signoff/akagate.toml` on this revision, unless
 | CMRR | 10 Hz to 1 kHz, tt, nominal devices | | 98.4 | | dB | extracted buffers | cmrr_curve |
 | Input-referred noise | 10 Hz to 1 kHz, tt, estimate from .noise | | 15.1 | | uV rms | extracted buffers | noise |
 | Input-referred noise density | 1 kHz, tt | | 168 | | nV/rtHz | extracted buffers | noise_curve |
-| Input-referred drift | 100 us after the wake-up time, fast, 10 mismatch samples | | | 0.0048 | mV | extracted buffers | drift |
+| Input-referred drift | 100 us from 10 us after EN rising, fast, 10 mismatch samples | | | 0.0048 | mV | extracted buffers | drift |
 | Untrimmed offset, input-referred | nominal devices, tt, slow, fast | -180 | -106 | -52 | uV | extracted buffers | wake |
 | Untrimmed offset, input-referred | slow, 10 mismatch samples | -1866 | -661 (mean) | 573 | uV | extracted buffers | wake |
 | Phase margin, A1 and A2 | in place, alone, in phase and in antiphase, tt, slow, fast | 58.9 | 65.9 | | deg | extracted buffers | loop |
