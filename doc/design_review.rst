@@ -300,3 +300,9 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - high
      - A supply detector holds the ready timer until the supply is up.
      - Rows ``power_up_gain``, ``power_up_gain_low_supply``.
+   * - X1
+     - Buffers' common-mode loop at ss, 1.08 V, -40 C with bcs passives: 51.9 deg
+       extracted, against 55 deg.
+     - medium
+     - None built: longer zero resistors restored the margin but broke model_agreement.
+     - Own corner ss_bcs; rows phase_margin_a1, phase_margin_a2 listed.

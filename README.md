@@ -32,22 +32,22 @@ Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, buil
 
 ## Results
 
-The input buffers A1 and A2 are simulated as extracted from their drawn layout (Magic, capacitance only), and every other block from its schematic netlist with junction areas and the top level's wire-load estimates, which cover the routing between blocks and are not replaced by the buffer's layout. Figures are from `signoff run signoff/akagate.toml` on this revision. Each row is judged at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) unless its corner is given. The schematic column is the same row with the buffers' schematic (`signoff sim signoff/akagate.toml BENCH --schematic --samples 0`, nominal devices).
+The input buffers A1 and A2 are simulated as extracted from their drawn layout (Magic, capacitance only), and every other block from its schematic netlist with junction areas and the top level's wire-load estimates, which cover the routing between blocks and are not replaced by the buffer's layout. Figures are from `signoff run signoff/akagate.toml` on this revision. Each row is judged at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) unless its corner is given, and also at the project's corners ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs (ff, 1.32 V, 85 C, wcs passives), where the passives stand against the transistors. The schematic column is the same row with the buffers' schematic (`signoff sim signoff/akagate.toml BENCH --schematic --samples 0`, nominal devices).
 
 | Row | Limit | Worst, extracted buffers | Schematic | Bench, corner |
 |---|---|---|---|---|
-| function (wake gain, bridge at +15 mV and -15 mV) | 25.7 dB to 26.3 dB | 25.951 dB | 25.951 dB | wake, fast |
+| function (wake gain, bridge at +15 mV and -15 mV) | 25.7 dB to 26.3 dB | 25.947 dB | 25.947 dB | wake, ff_wcs |
 | function_typical | 25.7 dB to 26.3 dB | 25.965 dB | 25.965 dB | wake, tt |
-| gain_1k | 25.7 dB to 26.3 dB | 25.951 dB | 25.951 dB | gain, fast |
+| gain_1k | 25.7 dB to 26.3 dB | 25.947 dB | 25.947 dB | gain, ff_wcs |
 | gain_cm (0.25 V to 0.8 V common mode) | 25.5 dB to 26.5 dB | 25.952 dB | 25.953 dB | gain_cm, slow, 0.25 V |
 | wake_up | at most 10 us | 7.88 us | 7.81 us | wake, slow |
 | wake_up_stretch (tt) | at most 2 us | 4.87 us, missed (stretch) | 4.51 us | wake, tt |
 | cmrr_10hz (30 mismatch samples) | at least 60 dB | 65.9 dB | | cmrr, tt |
 | cmrr_10hz_stretch | at least 80 dB | 65.9 dB, missed (stretch) | | cmrr, tt |
 | drift_100us (from 10 us after EN, 10 mismatch samples) | at most 1 mV | 0.0048 mV | | drift, fast |
-| phase_margin_a1, a2 (worst of alone, in phase, antiphase) | at least 55 deg | 58.9 deg | 63.1 deg | loop, slow |
+| phase_margin_a1, a2 (worst of alone, in phase, antiphase) | at least 55 deg | 51.9 deg, missed (signoff/pending) | 56.4 deg | loop, ss_bcs |
 | phase_margin_a3 | at least 55 deg | 65.3 deg | 65.3 deg | loop, fast |
-| phase_margin_vfg (reset held and released) | at least 55 deg | 62.8 deg | 63.1 deg | loop, slow |
+| phase_margin_vfg (reset held and released) | at least 55 deg | 60.7 deg | 61.0 deg | loop, ss_bcs |
 | noise (10 Hz to 1 kHz, input-referred, .noise estimate) | at most 20 uV rms | 15.1 uV | 15.5 uV | noise, tt |
 | supply_active | at most 180 uA | 119.7 uA | 119.7 uA | supply, tt |
 | supply_power_down (VDD pin) | at most 200 nA | 147.9 nA | 148.5 nA | supply, fast |
@@ -74,14 +74,14 @@ The project adds its own rows:
 | gain_hot_low_supply (1.08 V, 85 C) | 25.7 dB to 26.3 dB | 25.938 dB | gain, fast |
 | gain_cm_hot_low_supply (1.08 V, 85 C, 0.25 V and 0.8 V) | 25.5 dB to 26.5 dB | 25.913 dB | gain_cm, fast, 0.25 V |
 | gain_fast_common_mode (0.25 V and 0.8 V) | 25.7 dB to 26.3 dB | 25.918 dB | gain, fast, 0.25 V |
-| gate_floor (lowest gate at 0.25 V common mode) | at least 100 mV | 154.5 mV | gain_cm, slow |
+| gate_floor (lowest gate at 0.25 V common mode) | at least 100 mV | 154.3 mV | gain_cm, ff_wcs |
 | gate_floor_hot_low_supply | at least 100 mV | 157.4 mV | gain_cm, slow, 1.08 V, 85 C |
 | short_rst_pulse, short_en_pulse (output after a 100 ns pulse) | at most 0.1 % | 0.0008 % | wake, slow |
 | short_rst_pulse_mismatch, short_en_pulse_mismatch (10 samples) | at most 0.1 % | 0.0055 % | wake, slow |
 | wake_up_mismatch (10 samples) | at most 10 us | 8.24 us | wake, slow |
-| bias_release_kick (bias current after the release) | at most 5 % | 2.27 % | wake, fast |
-| bias_current (against a bench copy of the reference core) | at most 10 % | 0.86 % | startup, fast |
-| injector_off (start-up injector once started) | at most 100 mV | 7.3 mV | startup, slow |
+| bias_release_kick (bias current after the release) | at most 5 % | 2.58 % | wake, ss_bcs |
+| bias_current (against a bench copy of the reference core) | at most 10 % | 1.04 % | startup, ff_wcs |
+| injector_off (start-up injector once started) | at most 100 mV | 7.6 mV | startup, ff_wcs |
 | bias_start_up_slow_ramp (akagate_bias alone, 1 ms ramp) | at most 5 us | 0 us | startup_bias |
 | model_wake_up (wake-up of the Verilog-A model) | at most 10 us | 8.57 us | model, slow |
 | power_up_gain (1 ms VDD ramp, EN tied high, RST tied low; 0.25 V and VDD/2) | 25.7 dB to 26.3 dB | 25.921 dB | powerup, fast, 0.25 V |

@@ -80,6 +80,8 @@ The figures are from `signoff run signoff/akagate.toml` on this revision, unless
 | Phase margin, A1 and A2 | in place, alone, in phase and in antiphase, tt, slow, fast | 58.9 | 65.9 | | deg | extracted buffers | loop |
 | Phase margin, A3 | in place, tt, slow, fast | 65.3 | 70.5 | | deg | extracted buffers | loop |
 | Phase margin, vfg driver | reset held and released, tt, slow, fast | 62.8 | 64.7 | | deg | extracted buffers | loop |
+| Phase margin, A1 and A2 | as above, ss with bcs passives (1.08 V, -40 C) and ff with wcs passives (1.32 V, 85 C) | 51.9 | | 68.8 | deg | extracted buffers | loop |
+| Phase margin, A3 and vfg driver | as above, ss with bcs passives and ff with wcs passives | 60.7 | | | deg | extracted buffers | loop |
 | Active supply current | VDD pin, tt and fast | | 119.7 | 190.0 | uA | extracted buffers | supply |
 | REF current, active | tt and fast | | 1.46 | 1.77 | uA | extracted buffers | supply |
 | Power-down supply current | VDD pin, tt and fast | | 3.8 | 147.9 | nA | extracted buffers | supply |
@@ -158,6 +160,7 @@ The input buffer akagate_fgbuf is drawn by layout/akagate_fgbuf.tcl (Magic) and 
 
 ## Limitations
 
+- With bcs passives against ss devices at 1.08 V and -40 C the common-mode loop of the input buffers has 51.9 deg of phase margin on the extracted buffers, below the 55 deg of the specification. The wake still settles there (6.09 us, 25.952 dB, wake bench at ss_bcs). A longer zero resistor restores the margin but moves the Verilog-A model's wake-up more than 10 % from the transistors', so it is not built (`doc/notes/crossings.md`).
 - The stretch goals are not met: the wake-up at tt is 4.87 us against 2 us, and the CMRR at 10 Hz is 65.9 dB against 80 dB, worst of 30 mismatch samples. The reset runs from RST falling, so no reset shorter than about 0.1 us after EN meets the 2 us stretch (`doc/notes/wake_runs.md`), and the CMRR stretch needs better capacitor matching than 40 pF gives, or chopping.
 - Halving the simulator's reltol moves the wake-up time at tt by 5 %, because the -15 mV wake undershoots to the edge of its 0.1 % band (`doc/notes/wake_runs.md`).
 - The active current at fast is 190.0 uA; the 180 uA limit of the specification holds at tt.

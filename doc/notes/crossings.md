@@ -90,24 +90,36 @@ The 0.8 V runs used `--at vcm=0.8`. Rows with points of their own (gain_hot_low_
 
 ## Loops
 
-These figures cover akagate_diffamp, the stability of the two input buffers and the vfg driver in akagate_bias.
+These figures cover akagate_diffamp, the stability of the two input buffers and the vfg driver in akagate_bias. They are from the input buffers as extracted from their layout, as CI judges the rows. C and D are the own corners ss_bcs and ff_wcs of signoff/akagate.toml, where CI now judges every row without its own corners.
 
 | Figure | Row | Limit | A | B | C | D |
 |---|---|---|---|---|---|---|
-| loop.pm_a1_deg | phase_margin_a1 | at least 55 deg | 64.86 | 68.63 | 55.80 | 72.13 |
-| loop.pm_a2_deg | phase_margin_a2 | at least 55 deg | 64.87 | 68.63 | 55.80 | 72.14 |
-| loop.pm_a3_deg | phase_margin_a3 | at least 55 deg | 68.13 | 74.94 | 76.39 | 68.76 |
-| loop.pm_vfg_deg | phase_margin_vfg | at least 55 deg | 69.15 | 68.59 | 61.01 | 73.48 |
-| loop.gm_vfg_db | none | | 18.95 | 12.15 | 9.42 | 23.50 |
+| loop.pm_a1_deg | phase_margin_a1 | at least 55 deg | 60.95 | 64.84 | 51.89 | 68.78 |
+| loop.pm_a2_deg | phase_margin_a2 | at least 55 deg | 60.96 | 64.85 | 51.89 | 68.78 |
+| loop.pm_a3_deg | phase_margin_a3 | at least 55 deg | 68.13 | 74.94 | 76.40 | 68.76 |
+| loop.pm_vfg_deg | phase_margin_vfg | at least 55 deg | 69.22 | 68.37 | 60.68 | 73.53 |
+| loop.gm_vfg_db | none | | 18.83 | 12.09 | 9.37 | 23.32 |
 
-Every row was met. At C the buffers' margin is 55.80 deg, which leaves 0.8 deg to the limit. It is set by the common-mode loop of the buffer pair (pm_common_deg 55.80 deg, differential 62.69 deg). The vfg driver is also at its lowest at C, with the released state worse (61.01 deg) than the held one (73.90 deg).
+phase_margin_a1 and phase_margin_a2 are missed at C, and both stand in signoff/pending. The margin is set by the common-mode loop of the buffer pair, which crosses at 1.67 MHz there with 51.9 deg; in antiphase the pair has 61.2 deg and A1 alone 85.3 deg. On the schematic buffers the same corner gives 56.4 deg, so the extracted wiring costs about 4.5 deg. With bcs passives the 3 pF Miller capacitor and the zero resistor RZ (rppd, 1 um by 60 um) are both at their low ends while the ss devices put the output pole low, so the zero no longer sits on that pole.
 
 ```
-signoff sim signoff/akagate.toml loop --corner fast --at vdd=1.08 --samples 0 -j 1
-signoff sim signoff/akagate.toml loop --corner slow --at temp=85 --samples 0 -j 1
-signoff sim /tmp/cross/cross.toml loop --corner ss_bcs --samples 0 -j 1
-signoff sim /tmp/cross/cross.toml loop --corner ff_wcs --samples 0 -j 1
+signoff sim signoff/akagate.toml loop --corner fast --at vdd=1.08 --samples 0
+signoff sim signoff/akagate.toml loop --corner slow --at temp=85 --samples 0
+signoff sim signoff/akagate.toml loop --corner ss_bcs,ff_wcs --samples 0
 ```
+
+### Attempts at C
+
+Each attempt changed akagate_fgbuf's schematic and its Magic script together, passed DRC and LVS in signoff/akagate_fgbuf.toml, and was judged with the loop, model and wake benches on the extracted buffers at all five corners (`--samples 0`). A longer zero resistor moves the zero back toward the output pole, and it fits below the second stage when drawn 0.5 um wide. Each one restored some margin, and each broke model_agreement, a row that holds with the resistor as built (4.4 % at tt, 8.8 % at slow, 2.6 % at fast).
+
+| RZ (rppd) | pm_a1 at C | Worst pm_a1 elsewhere | model_agreement | Wake-up at tt |
+|---|---|---|---|---|
+| 1 um by 60 um (as built) | 51.9 deg | 61.0 deg (A) | at most 8.8 % | 4.87 us |
+| 0.5 um by 35 um | 54.6 deg | 62.0 deg (slow) | 10.02 % slow, 10.3 % fast | 4.80 us |
+| 0.5 um by 40 um | 57.2 deg | 64.3 deg (fast) | 10.1 % tt, 10.9 % slow, 11.2 % fast; no figure at C, where the block run fgbuf_tran stopped with a time step too small | 4.55 us |
+| 0.5 um by 45 um | 59.8 deg | 63.2 deg (fast) | 9.1 % tt, 11.3 % slow, 11.4 % fast | 4.63 us |
+
+The transistors settle a little faster with the longer resistor, while the model, whose buffers are two-pole fits to their closed-loop response, overshoots to just outside the 0.1 % band about 1 us after the release and ends its wake later. The model's figure sits near its limit at slow already, and the band edge makes it jump by several percent for a small change of the overshoot. On the schematic, a fourth Miller unit (4 pF) gave 65.8 deg at C but 15.5 % of model disagreement at slow and 18.1 % at C, and three 28 um units (3.5 pF) gave 61.3 deg with 13.3 % at slow, so larger Miller capacitors were not drawn. The resistor therefore stays at 1 um by 60 um, and the two rows stay listed with 51.9 deg until the model follows a buffer with a stronger zero.
 
 ## Control and function
 
