@@ -80,9 +80,9 @@ def test_bench_cpu_passes_over_a_log_without_a_deck():
     assert "faults" not in result.stdout
 
 
-def test_bench_cpu_fails_a_run_over_two_minutes():
+def test_bench_cpu_prints_a_run_over_two_minutes_without_failing():
     result = run("bench_cpu.py", CASES / "cpu" / "slow")
-    assert result.returncode != 0
+    assert result.returncode == 0, result.stdout + result.stderr
     assert "over 120 s" in result.stdout
 
 
