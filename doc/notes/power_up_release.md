@@ -40,4 +40,4 @@ With a first inverter of 0.5 um devices the detector released the gates at 0.709
 
 ## Time steps
 
-The powerup bench ramps over 1 ms with a maximum step of 2 us (a five-hundredth of the ramp). With that step and the configuration's tolerances, runs at tt and slow stopped with a time step too small just as bias-ready began to rise (ngspice named REF). Tighter tolerances moved the failure from one run to another. The bench therefore makes a first pass that stops when the timer capacitor passes 30 mV, and both runs then take a grid of breakpoints that holds the step under 100 ns from 1 us before that point for 30 us. With an 8 us grid 3 of 10 mismatch samples at slow still stopped, because the timer runs for up to 8 us there with the supply near 0.9 V. With the 30 us grid every run above finished but one mismatch sample at slow, which stopped inside the grid as its gates were released. The edge stays a weak point of ngspice on this circuit, and no run of the rows in CI has stopped there. A run of the rows takes 76 to 87 CPU seconds in the whole signoff run.
+The powerup bench ramps over 1 ms with a maximum step of 2 us (a five-hundredth of the ramp). With that step and the configuration's tolerances, runs at tt and slow stopped with a time step too small just as bias-ready began to rise (ngspice named REF). Tighter tolerances moved the failure from one run to another. The bench therefore makes a first pass that stops when the timer capacitor passes 30 mV, and both runs then take a grid of breakpoints that holds the step under 100 ns from 1 us before that point for 30 us. With an 8 us grid 3 of 10 mismatch samples at slow still stopped, because the timer runs for up to 8 us there with the supply near 0.9 V. With the 30 us grid every run above finished but one mismatch sample at slow, which stopped inside the grid as its gates were released. The edge stays a weak point of ngspice on this circuit, and no run of the rows in CI has stopped there. A run of the rows takes 64 s to 71 s of CPU time when two run at once (`signoff sim signoff/akagate.toml powerup --corner fast --at vcm=0.25 --samples 0`), and up to 98 s while the whole signoff run keeps every core busy.
