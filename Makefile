@@ -97,11 +97,11 @@ $(BENCHES): all
 power-up-slow-ramp: all
 	signoff sim signoff/akagate.toml powerup --corner fast --at t_ramp=10m --at vcm=0.25,0.66 --samples 0
 
+# every configuration in signoff/, as CI runs them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/akagate.toml
-	signoff run signoff/akagate_fgbuf.toml
-	signoff run signoff/akagate_bias.toml
-	signoff run signoff/akagate_diffamp.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # LU.b and wide-line spacing margins of the drawn buffer; the kit's DRC stays the judge
 layout-rules: build/gds/akagate_fgbuf.gds
