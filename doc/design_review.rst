@@ -298,8 +298,15 @@ the design carries, and the bench, row or recorded run that covers it. Rows are 
      - EN high and RST low through a 1 ms supply ramp: bias-ready rises at 0.29 V,
        before vfg exists; 25.557 dB at fast.
      - high
-     - A supply detector holds the ready timer until the supply is up.
+     - A supply detector holds the ready timer until VDD passes about two PMOS
+       diode drops (0.64 V at fast).
      - Rows ``power_up_gain``, ``power_up_gain_low_supply``.
+   * - P2
+     - EN high through a 30 ms ramp at fast: gates held from 0.64 V, gain fails
+       at 0.25 V.
+     - medium
+     - Datasheet condition: above 10 ms, pulse RST or EN once VDD is in range.
+     - None at 30 ms; ``make power-up-slow-ramp`` runs 10 ms, outside CI.
    * - X1
      - Buffers' common-mode loop at ss, 1.08 V, -40 C with bcs passives: 51.9 deg
        extracted, against 55 deg.

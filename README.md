@@ -28,7 +28,7 @@ Akagate is a duty-cycled instrumentation amplifier for a thermistor bridge, buil
 | REF | input | output reference, plate reset level and source of vfg, VDD/2 from a low-impedance source; about 1.5 uA at tt while active (supply bench) |
 | OUT | output | REF + 20 (INP - INN), into 2 pF and 100 kohm to REF; in power-down about 1 Mohm to REF through the resistor network (0.97 Mohm at fast, supply bench) |
 | EN | input | high: active; low: power-down |
-| RST | input | high: reset the floating gates; reset is also held while EN is low and until the supply and the bias are up (bias-ready) |
+| RST | input | high: reset the floating gates; reset is also held while EN is low and until VDD passes about two PMOS diode drops and the bias is ready (bias-ready); after a VDD ramp slower than 10 ms with EN high, pulse RST high or EN low for at least 100 ns once VDD is in range and before a reading (datasheet, Wake-up sequence) |
 
 ## Results
 

@@ -40,7 +40,7 @@ The input buffers use multi-input floating-gate (FGMOS) PMOS pairs. Their cap_cm
 | REF | input | output reference, plate reset level and source of vfg; VDD/2 from a low-impedance source |
 | OUT | output | REF + 20 (INP - INN) |
 | EN | input | high: active; low: power-down |
-| RST | input | high: reset the floating gates; the reset is also held while EN is low and until the supply and the bias are up |
+| RST | input | high: reset the floating gates; the reset is also held while EN is low and until VDD passes about two PMOS diode drops and the bias is ready |
 
 ## Operating conditions
 
@@ -56,6 +56,9 @@ The input buffers use multi-input floating-gate (FGMOS) PMOS pairs. Their cap_cm
 | Load on OUT | | 2 pF to VSS and 100 kohm to REF | | |
 | EN and RST levels | VSS | | VDD | |
 | EN and RST edges, through 500 ohm | 2 | | | ns |
+| VDD ramp with EN high and no RST or EN pulse once VDD is in range | | | 10 | ms |
+
+A VDD ramp with EN high that is slower than 10 ms needs RST pulsed high, or EN pulsed low, for at least 100 ns once VDD is within 1.08 V to 1.32 V and before a reading, because the gates are released below the lowest supply (see Wake-up sequence).
 
 ## Electrical characteristics
 
@@ -109,7 +112,7 @@ The noise figure is an estimate from .noise with each floating gate held by a no
 
 The timings are from the wake bench at each corner, with RST raised before EN and dropped 0.5 us after it; the ready delay is the model bench's block run of akagate_bias (HOLD falling to bias-ready). The internal reset is RST or not EN or not bias-ready, so a host that drops RST early, or never raises it, still gets a full reset, and a RST pulse or EN-low pulse of 100 ns restarts the whole sequence. After such a pulse the output returns within 0.0055 % of its previous final value (wake bench, slow, 10 mismatch samples).
 
-Bias-ready also waits for the supply. A supply detector in akagate_bias holds the ready timer until VDD clears about two PMOS diode drops, so a power-up with EN already high gets a full reset once the supply, the reference and vfg are up, and the timer then runs its whole delay. The powerup bench ramps VDD, REF and the bridge from 0 V over 1 ms with EN tied to VDD and RST tied to VSS, each through 500 ohm. The gates are released at 0.641 V to 0.642 V at fast and at ff with a ramp to 1.08 V at 85 C, and the settled gain is 25.914 dB to 25.948 dB at 0.25 V common mode and VDD/2 (rows power_up_gain and power_up_gain_low_supply). Outside CI the same bench released the gates at 0.763 V at tt and 0.921 V at slow, with 25.950 dB to 25.967 dB over the common-mode range, and a 10 ms ramp at fast gave 25.794 dB at 0.25 V and 25.905 dB at VDD/2 (`make power-up-slow-ramp`, doc/notes/power_up_release.md). The release comes below the lowest supply, so the gates then hold their charge while VDD finishes its ramp; after a slow ramp and a long hold, a RST pulse before the reading resets them at the full supply.
+Bias-ready also waits for the supply. A supply detector in akagate_bias holds the ready timer until VDD passes about two PMOS diode drops at the reference current, and the timer then runs its whole delay. That threshold lies below the lowest supply of 1.08 V, at most 0.966 V in the runs of doc/notes/akagate_bias.md. The powerup bench ramps VDD, REF and the bridge from 0 V over 1 ms with EN tied to VDD and RST tied to VSS, each through 500 ohm. The gates are released at 0.641 V to 0.642 V at fast and at ff with a ramp to 1.08 V at 85 C, and the settled gain is 25.914 dB to 25.948 dB at 0.25 V common mode and VDD/2 (rows power_up_gain and power_up_gain_low_supply). Outside CI the same bench released the gates at 0.763 V at tt and 0.921 V at slow (0.903 V to 0.966 V over 10 mismatch samples), with 25.950 dB to 25.967 dB over the common-mode range, and a 10 ms ramp at fast gave 25.794 dB at 0.25 V and 25.905 dB at VDD/2 (`make power-up-slow-ramp`, doc/notes/power_up_release.md). After the release the gates hold their charge while VDD finishes its ramp, and gate current at 85 C moves them, so the slower the ramp, the lower the gain. With EN high during a VDD ramp slower than 10 ms, the host must pulse RST high, or EN low, for at least 100 ns once VDD is within its operating range and before a reading. Without this, a 30 ms ramp at fast gives a gain below the limit at 0.25 V common mode. A 100 ns RST pulse after the 10 ms ramp gave 25.917 dB at 0.25 V (scratch copy of the make target's deck, doc/notes/power_up_release.md).
 
 The release is ordered by interlock in akagate_ctrl: each phase starts from the previous phase's decoded output, so the gate, plate and balance switches never overlap. Reset rising reverses the order, and the plates leave the inputs before they join REF. The release chain from bias-ready to the last plate switch takes 7.5 ns in the transistors at slow, and at most 10 ns in static timing at the slow and fast libraries with a 5 % derate (`doc/notes/ctrl_flow.md`).
 

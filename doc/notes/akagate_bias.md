@@ -26,7 +26,7 @@ Ending the boost earlier, at a lower threshold of the ready ramp, was tried and 
 
 ## Ready timer
 
-MTC charges CT (21 x 21 um) from PG, and two plain inverters square the ramp into RDY. HOLD (RST or not EN) discharges CT, so every reset lasts the full timer. The supply detector (below) also discharges CT through MCV, so bias-ready rises a full timer after the supply is up. The timer ends with no latch, because a weak PMOS latch on the inverter node was where several runs stopped with a time step too small (timestep_failures.md).
+MTC charges CT (21 x 21 um) from PG, and two plain inverters square the ramp into RDY. HOLD (RST or not EN) discharges CT, so every reset lasts the full timer. The supply detector (below) also discharges CT through MCV, so bias-ready rises a full timer after VDD passes about two PMOS diode drops, which is below the lowest supply. The timer ends with no latch, because a weak PMOS latch on the inverter node was where several runs stopped with a time step too small (timestep_failures.md).
 
 The timer is sized for the ff crossing at 1.08 V and 85 C, where the reference current is high and the inverter threshold low, so the timer is shortest while vfg still carries the tail of its start-up overshoot. With a 19 x 19 um capacitor the gates were released 1.72 us after EN there, with vfg still falling 3.59 mV in the last 0.5 us (row limit 2 mV). With 21 x 21 um it moves 1.36 mV, and the slow wake takes 7.81 us, 8.66 us at worst over 10 mismatch samples (`signoff sim signoff/akagate.toml wake --corner fast --at vdd=1.08` and `--corner slow --samples 10`). A smaller RISO (500 ohm) shortened the tail of the port but let the driver ring, and vfg moved 4.8 mV there.
 

@@ -16,7 +16,7 @@ The startup bench did not show it, because it holds RST high and judges only the
 
 ## Fix
 
-The supply detector discharges the timer capacitor until VDD passes about two PMOS diode drops at the reference current (akagate_bias.md), so bias-ready rises a full timer after the supply, the reference and vfg are up, whenever the supply comes. With it the same cases give (rows power_up_gain and power_up_gain_low_supply, and the make target):
+The supply detector discharges the timer capacitor until VDD passes about two PMOS diode drops at the reference current (akagate_bias.md), so bias-ready rises a full timer after that point, with the reference running and vfg following REF. The point lies below the lowest supply, so the gates are released while VDD is still ramping. With it the same cases give (rows power_up_gain and power_up_gain_low_supply, and the make target):
 
 | Case | Release | Gain |
 |---|---|---|
@@ -28,7 +28,7 @@ The supply detector discharges the timer capacitor until VDD passes about two PM
 | fast, 10 ms, VDD/2 | 0.640 V | 25.905 dB |
 | fast, 100 us, 0.25 V | 0.657 V | 25.935 dB |
 
-At the fast process and 85 C the release comes early in the ramp, and the gates then hold their charge while the supply rises to its end. After a 1 ms ramp the gain is within 0.01 dB of the gain bench's at the same corner and common mode (25.918 dB at 0.25 V, 25.951 dB at VDD/2). After a 10 ms ramp the gates are held for about 5 ms before the reading, gate tunnelling at 85 C moves them, and the gain at 0.25 V common mode falls to 25.794 dB, 0.094 dB inside the limit. A 100 ns RST pulse 1 us after the end of that ramp restores 25.917 dB (a scratch copy of the make target's deck with RST driven by a pulse in place of its tie to VSS). A host that ramps the supply slowly with EN high, or keeps the amplifier active for milliseconds, should pulse RST before the reading, as for any long hold.
+At the fast process and 85 C the release comes early in the ramp, and the gates then hold their charge while the supply rises to its end. After a 1 ms ramp the gain is within 0.01 dB of the gain bench's at the same corner and common mode (25.918 dB at 0.25 V, 25.951 dB at VDD/2). After a 10 ms ramp the gates are held for about 5 ms before the reading, gate tunnelling at 85 C moves them, and the gain at 0.25 V common mode falls to 25.794 dB, 0.094 dB inside the limit. A 100 ns RST pulse 1 us after the end of that ramp restores 25.917 dB (a scratch copy of the make target's deck with RST driven by a pulse in place of its tie to VSS). The slower the ramp, the longer the hold and the lower the gain: a 30 ms ramp at fast gives a gain below the limit at 0.25 V common mode (the powerup bench with t_ramp=30m; no make target runs it). No detector threshold below 1.08 V can know where a slow ramp will end, so the datasheet makes it a condition of use: with EN high during a VDD ramp slower than 10 ms, the host pulses RST high, or EN low, for at least 100 ns once VDD is within its operating range and before a reading.
 
 Outside CI the same bench gave 25.950 dB to 25.967 dB at tt and 25.954 dB to 25.965 dB at slow over 0.25 V, VDD/2 and 0.8 V common mode, and 25.927 dB to 25.956 dB with 1 ms ramps to 1.08 V at 85 C on the tt and ss models (`--corner tt` and `--corner slow` with `--at vcm=0.25,0.6,0.8` or `0.25,0.54,0.8`). Ten mismatch samples gave 25.895 dB to 25.966 dB at fast (0.25 V), and nine of ten gave 25.959 dB to 25.978 dB at slow (VDD/2), with the releases of akagate_bias.md (`--samples 10`). The tenth sample at slow stopped with a time step too small at its release in the second run (see Time steps).
 
