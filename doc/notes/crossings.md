@@ -90,7 +90,7 @@ The 0.8 V runs used `--at vcm=0.8`. Rows with points of their own (gain_hot_low_
 
 ## Loops
 
-These figures cover akagate_diffamp, the stability of the two input buffers and the vfg driver in akagate_bias. They are from the input buffers as extracted from their layout, as CI judges the rows. C and D are the own corners ss_bcs and ff_wcs of signoff/akagate.toml, where CI now judges every row without its own corners.
+These figures cover akagate_diffamp, the stability of the two input buffers and the vfg driver in akagate_bias. They are from the input buffers as extracted from their layout, as CI judges the rows. C and D are the own corners ss_bcs and ff_wcs of signoff/akagate.toml, where CI also judges every row without its own corners.
 
 | Figure | Row | Limit | A | B | C | D |
 |---|---|---|---|---|---|---|
